@@ -1,0 +1,101 @@
+dac reference loops, loop gain by voltage and current injection
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp refp_s 0 0.85
+vrefn refn_s 0 0.35
+rrefp refp_s refp 1
+rrefn refn_s refn 1
+iibias vdd ibias 10u
+
+xbias ibias refp refn vcm ibo1 ibo2 ibq ibd vdd 0 bias
+rbo1 ibo1 0 20k
+rbo2 ibo2 0 20k
+rbq ibq 0 20k
+
+* the dac as in spice/dac.spice, with both loops opened at the amplifier inputs
+xdacbias refp refn rep sense mir msense md ng pg ibd vdd 0 dac_bias
+xarray pg ng md u0 u1 u2 u3 u4 u5 u6 ioutp ioutn vdd 0 dac_array
+xswitch d0 d1 d2 d3 d4 d5 d6 u0 u1 u2 u3 u4 u5 u6 ioutp ioutn vddd 0 dac_switch
+cu0 u0 0 20f
+cu1 u1 0 20f
+cu2 u2 0 20f
+cu3 u3 0 20f
+cu4 u4 0 20f
+cu5 u5 0 20f
+cu6 u6 0 20f
+cmd md 0 20f
+cop ioutp 0 60f
+con ioutn 0 60f
+
+* mid code, virtual grounds at 0.6 V
+vd0 d0 0 {vddd}
+vd1 d1 0 {vddd}
+vd2 d2 0 {vddd}
+vd3 d3 0 {vddd}
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+vvg vg 0 0.6
+rop vg ioutp 10
+ron vg ioutn 10
+
+* injection: series voltage and shunt current at each amplifier input
+.param v1=0 i1=0 v2=0 i2=0
+vinj1 sense rep dc 0 ac {v1}
+iinj1 0 sense dc 0 ac {i1}
+vinj2 msense mir dc 0 ac {v2}
+iinj2 0 msense dc 0 ac {i2}
+
+.control
+* replica loop
+alterparam v1 = 1
+reset
+ac dec 40 1k 1g
+alterparam v1 = 0
+alterparam i1 = 1
+reset
+ac dec 40 1k 1g
+
+* master loop
+alterparam i1 = 0
+alterparam v2 = 1
+reset
+ac dec 40 1k 1g
+alterparam v2 = 0
+alterparam i2 = 1
+reset
+ac dec 40 1k 1g
+
+setplot ac2
+let tv = -ac1.v(rep) / ac1.v(sense)
+let ti = i(vinj1) / (1 - i(vinj1))
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac ugf1 when tdb=0 fall=1
+meas ac ph1 find tph at=ugf1
+let gain1 = tdb[0]
+
+setplot ac4
+let tv = -ac3.v(mir) / ac3.v(msense)
+let ti = i(vinj2) / (1 - i(vinj2))
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac ugf2 when tdb=0 fall=1
+meas ac ph2 find tph at=ugf2
+let gain2 = tdb[0]
+
+let pm1 = 180 + ac2.ph1
+let pm2 = 180 + ph2
+let f1 = ac2.ugf1 / 1e6
+let f2 = ugf2 / 1e6
+let g1 = ac2.gain1
+echo "replica loop: $&g1 dB at 1 kHz, crossover $&f1 MHz, margin $&pm1 deg"
+echo "master loop: $&gain2 dB at 1 kHz, crossover $&f2 MHz, margin $&pm2 deg"
+let pm_deg = min(pm1, pm2)
+let ugf_mhz = f1
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

@@ -1,0 +1,89 @@
+"""Figures of the whole-modulator benches from the waveforms that the deck writes."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from model.waveform import WaveformError, average, peak, read_wrdata, require, tone_amplitude, uniform_samples
+
+CLOCK = 128e6
+FULL_SCALE = 0.5
+UNITS = 7
+SETTLE = 32
+RECORD = 256
+SAMPLE_PHASE = 0.95
+INPUT_SAMPLES = 16
+PINS = ("vdd", "vddd", "refp", "refn", "ibias")
+
+
+def dac_levels(time, bits, start, count, period=1 / CLOCK, phase=SAMPLE_PHASE, threshold=None):
+    """DAC level of each clock in volts of differential input, from the thermometer bits."""
+    instants = start + period * (np.arange(count) + phase)
+    ones = np.zeros(count)
+    for bit in bits:
+        high = threshold if threshold is not None else 0.5 * (np.max(bit) + np.min(bit))
+        ones += np.interp(instants, time, bit) > high
+    return FULL_SCALE * (2 * ones - UNITS) / UNITS
+
+
+def figures(vectors, tone, path="waveforms"):
+    period = 1 / CLOCK
+    start = SETTLE * period
+    stop = start + RECORD * period
+    cycles = tone * RECORD * period
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise WaveformError(f"{tone:g} Hz is not coherent with {RECORD} clocks")
+    cycles = int(round(cycles))
+
+    bits = [f"dout{k}" for k in range(UNITS)]
+    require(vectors, ["time", "inp", "inn", "x1p", "x1n", "x2p", "x2n", "vddd"] + bits, path)
+    time = vectors["time"]
+
+    vddd = average(time, vectors["vddd"], start, stop)
+    levels = dac_levels(time, [vectors[b] for b in bits], start, RECORD, threshold=vddd / 2)
+    output = tone_amplitude(levels, cycles)
+
+    count = RECORD * INPUT_SAMPLES
+    differential = vectors["inp"] - vectors["inn"]
+    pins = uniform_samples(time, differential, start, period / INPUT_SAMPLES, count)
+    source = tone_amplitude(pins, cycles * 1)
+    if source <= 0 or output <= 0:
+        raise WaveformError("no tone at the input or the output")
+
+    result = {
+        "input_peak_v": source,
+        "output_peak_v": output,
+        "tone_error_db": abs(20 * np.log10(output / source)),
+        "int1_swing_fs": peak(time, vectors["x1p"] - vectors["x1n"], start, stop) / FULL_SCALE,
+        "int2_swing_fs": peak(time, vectors["x2p"] - vectors["x2n"], start, stop) / FULL_SCALE,
+    }
+    if all(f"v_{pin}" in vectors and f"i_{pin}" in vectors for pin in PINS):
+        delivered = sum(vectors[f"v_{pin}"] * vectors[f"i_{pin}"] for pin in PINS)
+        result["power_mw"] = 1e3 * average(time, delivered, start, stop)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tone", type=float, required=True, help="input tone in Hz")
+    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/loop.dat)")
+    args = parser.parse_args(argv)
+    path = args.data
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("give --data or set SIGNOFF_DIR")
+        path = os.path.join(folder, "loop.dat")
+    try:
+        result = figures(read_wrdata(path), args.tone, path)
+    except WaveformError as error:
+        print(f"loop_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
