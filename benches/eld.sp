@@ -17,6 +17,10 @@ xpre sp sn prep pren ibq vdd 0 qpre
 vmeterp dacp vg1p 0
 vmetern dacn vg1n 0
 
+* dc path across C1 keeps integrator 1 out of saturation while the dac toggles
+rdcp x1n vg1p 2k
+rdcn x1p vg1n 2k
+
 * the opamp2 bias output needs its diode
 xbias2 ibo2 0 diode_load
 
@@ -55,7 +59,7 @@ rq4 q_s q4 200
 rq5 q_s q5 200
 rq6 q_s q6 200
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran 10p {4*period}
 .control
 run

@@ -11,13 +11,16 @@ vrefp refp 0 0.85
 vrefn refn 0 0.35
 iqb vdd ib 10u
 
-* summing node ramps -90 to +90 mV, then sits 0.25 LSB either side of zero
-vinp sinp 0 pwl(0 {0.6 - gainin * 0.090} 10n {0.6 - gainin * 0.090} 1181.875n {0.6 + gainin * 0.090}
-+ 1193.406n {0.6 + gainin * 0.090} 1193.456n {0.6 - gainin * 0.00525}
-+ 1209.031n {0.6 - gainin * 0.00525} 1209.081n {0.6 + gainin * 0.00525})
-vinn sinn 0 pwl(0 {0.6 + gainin * 0.090} 10n {0.6 + gainin * 0.090} 1181.875n {0.6 - gainin * 0.090}
-+ 1193.406n {0.6 - gainin * 0.090} 1193.456n {0.6 + gainin * 0.00525}
-+ 1209.031n {0.6 + gainin * 0.00525} 1209.081n {0.6 - gainin * 0.00525})
+* summing node: two clocks at -300 mV, ramp -120 to +120 mV, 0.25 LSB either side of zero,
+* then two clocks at +300 mV, so that every comparator toggles at least once
+vinp sinp 0 pwl(0 {0.6 - gainin * 0.300} 10n {0.6 - gainin * 0.300} 10.05n {0.6 - gainin * 0.120}
++ 1181.875n {0.6 + gainin * 0.120} 1193.406n {0.6 + gainin * 0.120} 1193.456n {0.6 - gainin * 0.00525}
++ 1209.031n {0.6 - gainin * 0.00525} 1209.081n {0.6 + gainin * 0.00525}
++ 1224.656n {0.6 + gainin * 0.00525} 1224.706n {0.6 + gainin * 0.300})
+vinn sinn 0 pwl(0 {0.6 + gainin * 0.300} 10n {0.6 + gainin * 0.300} 10.05n {0.6 + gainin * 0.120}
++ 1181.875n {0.6 - gainin * 0.120} 1193.406n {0.6 - gainin * 0.120} 1193.456n {0.6 + gainin * 0.00525}
++ 1209.031n {0.6 + gainin * 0.00525} 1209.081n {0.6 - gainin * 0.00525}
++ 1224.656n {0.6 - gainin * 0.00525} 1224.706n {0.6 - gainin * 0.300})
 rinp sinp inp 50
 rinn sinn inn 50
 vx x 0 0.6
@@ -51,10 +54,10 @@ xq inp inn x1p x1n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6 k0n0 k0n1 k0n2 k0n
 
 .control
 save q0 q1 q2 q3 q4 q5 q6 clk sclk vdd vddd xq.sp xq.sn vvdd#branch vvddd#branch vrefp#branch vrefn#branch vclk#branch
-tran 10p 1228n 0 50p
+tran 10p 1244n 0 50p
 let sd = (v(xq.sp) - v(xq.sn)) * 1000
 let vhalf = 0.5 * vecmax(v(sclk))
-let slope = 180 / (1181.875e-9 - 10e-9) * 7.8125e-9
+let slope = 240 / (1181.875e-9 - 10.05e-9) * 7.8125e-9
 
 * thresholds referred to the summing node, in mV
 meas tran tq0 when v(q0) = vhalf rise=1 td=12n
@@ -85,6 +88,25 @@ echo "thr3_mv = $&thr3_mv"
 echo "thr4_mv = $&thr4_mv"
 echo "thr5_mv = $&thr5_mv"
 echo "thr6_mv = $&thr6_mv"
+
+
+* worst threshold against nominal, in LSB at the summing node
+let lsb_mv = 21.0
+let e0 = abs(thr0_mv + 3 * lsb_mv)
+let e1 = abs(thr1_mv + 2 * lsb_mv)
+let e2 = abs(thr2_mv + lsb_mv)
+let e3 = abs(thr3_mv)
+let e4 = abs(thr4_mv - lsb_mv)
+let e5 = abs(thr5_mv - 2 * lsb_mv)
+let e6 = abs(thr6_mv - 3 * lsb_mv)
+let worst = e0 > e1 ? e0 : e1
+let worst = worst > e2 ? worst : e2
+let worst = worst > e3 ? worst : e3
+let worst = worst > e4 ? worst : e4
+let worst = worst > e5 ? worst : e5
+let worst = worst > e6 ? worst : e6
+let thr_err_lsb = worst / lsb_mv
+echo "thr_err_lsb = $&thr_err_lsb"
 
 * decision delay at 0.25 LSB overdrive, clock edge to q3
 meas tran tfall trig v(clk) val=vhalf rise=1 td=1195n targ v(q3) val=vhalf fall=1 td=1195n

@@ -6,9 +6,9 @@ opamp1 loop gain in integrator 1, differential and common-mode, trim codes 0 and
 xnetwork src src vgp vgn outp outn code code code vss integrator1_network
 xamp ap an outp outn vcm ib vdd vss opamp1
 
-* dac output estimate
-cdp vgp vss 60f
-cdn vgn vss 60f
+* dac output, 415 fF per side measured by .ac at 10 MHz (tt)
+cdp vgp vss 415f
+cdn vgn vss 415f
 
 * next stage: R2 into a held virtual ground, summer c1 path
 xs1 outp s1 vss rsil w=1u l=144.4u m=1 b=0

@@ -21,3 +21,109 @@ Parameters inside a control block
 retime bench printed a vector of hundreds of values in place of a power figure.
 Levels used in measurements are now read from the circuit (``meas ... find
 v(vddd)``).
+
+Opamp gain with a resistive load
+--------------------------------
+
+A plain two-stage Miller opamp reached only 40 dB of DC gain. The NMOS
+intrinsic gain in this kit is 25 to 40 even at L = 1 to 4 um, and the 1.6 kOhm
+load that R2 and the summer put on opamp1 holds the second stage near 13 dB.
+A telescopic cascode does not fit at 1.08 V, so the first stage is a folded
+cascode (60 dB at tt in the opamp bench).
+
+Opamp common-mode loop margin
+-----------------------------
+
+The first CMFB loop had 15 to 36 degrees of margin. A pole at the CMFB diode
+node near 200 MHz sat close to the 100 MHz crossover, and the shared cascode and
+PMOS bias nodes (12 to 38 kOhm) moved in common mode. The top current was split
+into a fixed share and a CMFB share, the error pair narrowed, the bias nodes
+decoupled and the sense bypass capacitors enlarged, which gives 65 to 71
+degrees (stab_int1, stab_int2). The split left the output common mode up to
+60 mV from 0.6 V at slow_cold; that offset is still open.
+
+A common-mode return ratio measured with the opamp inputs free peaked near
+1/(2 pi Rin C1) and showed right-half-plane poles. The output couples through C1
+to the virtual ground and into the tail's output conductance, a positive
+common-mode path. The stability benches hold the opamp inputs in the
+common-mode copy, and a closed-loop common-mode step was checked by hand at the
+three corners.
+
+Trim switch resistance
+----------------------
+
+An L = 1 um, W = 40 um switch gave 740 Ohm at slow_cold against the 300 Ohm
+limit, and a longer switch was worse (518 Ohm at L = 2 um and twice the width).
+The 4-unit switch is L = 0.7 um, W = 120 um (226 Ohm at slow_cold, trim bench).
+Its gate capacitance (about 1 pF at the virtual ground) is why the trim search
+measures the bank from its output with the virtual-ground side held, not as an
+RC low-pass: the first probe read code 1 at tt because it counted that
+capacitance.
+
+Stability bench phase
+---------------------
+
+Phase taken with cph wrapped by 360 degrees at slow_cold. The stability benches
+now take the margin as 180 - |phase| at the crossover.
+
+DAC mirror chain
+----------------
+
+A plain mirror chain from the replica NMOS to the PMOS master missed the 1 %
+unit current budget. The NMOS current moved 4 to 6 % per 0.3 V of drain
+voltage even at L = 8 um, and with a diode-connected master the mirror drain sat
+at 0.275 V at slow_cold (triode) and 0.70 V at fast_hot. The master is no longer
+diode-connected: a second amplifier holds the mirror drain at refn and drives
+the unit gate line, and a 15.5 kOhm rppd lifts the master drain to the unit
+drain level. The second loop then had two low poles (the 64 pF gate line and
+the mirror node), which a 100 kOhm rppd from the mirror node to refn separates
+(62 degrees, stab_dac_bias).
+
+Amplifier offsets in dac_bias were systematic until each amplifier's load ran at
+the current density of the device it drives. The common-mode sinks were 4.4 %
+strong because their drains sit at 0.6 V against the replica's 0.35 V; their
+fingers are 4 % narrower.
+
+DAC switches at slow_cold
+-------------------------
+
+With their n-well at vdd the switch pairs had little overdrive left at
+slow_cold. Each pair's well is tied to its unit drain.
+
+Bias mirror outputs
+-------------------
+
+The bias outputs were 7 to 13 % high because the NMOS mirror drain sat 0.35 V
+above its diode. NMOS L = 8 um and PMOS L = 4 um bring them within 3 %.
+
+Preamplifier gain and common mode
+---------------------------------
+
+A flipped-voltage follower at 126 uA left its shunt device in triode, so the
+mirror ratio fell to 2.5 and the gain expanded from 3.25 to 3.48. The follower
+now runs at 25 uA with extra PMOS current into its source node. Its gain was
+still 0.79 of the resistor ratio, from the follower's body effect, and moves
+with corner (qpre gain 2.97 tt, 3.07 slow_cold, 2.68 fast_hot). The row
+summer_lsb misses at slow_cold and fast_hot for this reason.
+
+The CMFB first settled the preamplifier outputs at 0.53 to 0.55 V, because the
+PMOS load current did not match the NMOS mirror. Matching half the tail current
+times the mirror ratio to the output current fixed it.
+
+Summer node names
+-----------------
+
+Internal node names of the summer (k0p1 and so on) were the same as its port
+names and shorted the k0 segments together, so a k0 step showed 0.16 mV
+instead of 62 mV. Internal nodes now have their own names.
+
+Comparator kickback on the thresholds
+-------------------------------------
+
+Kickback from seven comparators lands on the preamplifier's shared output while
+each ladder tap takes it from one comparator, and the four-input StrongARM turns
+the difference into a threshold error. The thresholds were first stretched by
+1.2 to 1.6 times. Neutralizing dummies alone made it worse, and a 600 Ohm ladder
+unit with a centre-tap capacitor over-compressed them. A 300 Ohm ladder with
+1 pF at the preamplifier's centre tap leaves the outer thresholds 12 to 16 mV
+out at tt (quantizer bench).
