@@ -84,6 +84,7 @@ xbc7 ibc7 vdd bias_copy
 vc7 cm7x 0 dc 0.6 ac 1
 rc7 cm7x cm7 1k
 
+.options rshunt=1e12
 .control
 ac dec 100 1e6 1e10
 

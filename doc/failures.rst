@@ -127,3 +127,63 @@ the difference into a threshold error. The thresholds were first stretched by
 unit with a centre-tap capacitor over-compressed them. A 300 Ohm ladder with
 1 pF at the preamplifier's centre tap leaves the outer thresholds 12 to 16 mV
 out at tt (quantizer bench).
+
+Opamp1 noise
+------------
+
+The first opamp1 put 21 nV/rtHz into the front-end noise figure at 85 C
+against a budget of 9.5 (noise bench, every corner), and the figure missed the
+35 nV/rtHz row (38.2 tt, 35.7 slow_cold, 40.8 fast_hot). Most of it was flicker
+and thermal noise of the PMOS fold sources (L = 0.5 um) and the common-mode
+share, which together carried 2.7 times the input pair's transconductance. The
+input pair was widened to 128 um, the fold sources lengthened to L = 2 um at a
+low gm/I with a bias of their own, the cascode current halved and the NMOS
+mirrors moved to L = 2 um. opamp1 now gives 7.6 to 7.8 nV/rtHz.
+
+Raising the input transconductance cut the differential margin to 49 to 51
+degrees. The Miller capacitors went from 0.49 to 0.86 pF; a larger zero
+resistor put a bump in the loop gain and was dropped. The common-mode amplifier
+was unbalanced at first (output common mode 0.66 V) until its share devices
+were sized against their loads, and the fold reference moved the share with
+vdd until it was cascoded.
+
+DAC noise
+---------
+
+The DAC put 28.8 to 31.9 nV/rtHz into the front-end noise figure against a
+budget of 25. The units, the master, and the common-mode sinks now carry rsil
+source resistors (0.19 V and 0.27 V of drop, tracking Rin at every corner), the
+sinks have a gate line of their own that both sinks share, so its noise cancels
+differentially, and the master loop was slowed to about 200 kHz to keep the
+amplifiers' noise out of the band. The DAC now gives 16.8 to 19.7 nV/rtHz. An
+rppd version reached only 21.7 nV/rtHz at fast_hot, because its drop falls by
+about 27 % from slow_cold to fast_hot.
+
+With the cascode of the new sink bias on its own gate line, the chain had a
+zero-current state and stayed off for about 6 us after power-up. A small
+start-up PMOS (about 0.15 uA) fixed it. The first copy of the replica gate for
+the sinks had its drain at 0.86 V against the replica's 0.35 V, so the sinks
+ran 8 % high at fast_hot; a cascode fixed it. Moving the sinks off the replica
+gate line cut the replica loop's margin to 56.7 degrees at fast_hot, and a MOS
+capacitor on that line restored 68 degrees.
+
+Loop operating point at slow_cold
+---------------------------------
+
+The whole-modulator deck stopped at slow_cold with "Transient op failed,
+timestep too small". Its operating point is ill-conditioned: the integrators
+have no DC feedback of their own, the loop closes at DC only through the
+quantizer, and the comparator and register latches are bistable. Starting the
+transient from zero with ramped supplies (uic) was tried and failed: the DAC's
+master loop, slowed for noise, needs tens of microseconds to start, and the
+loop had not settled after 32 clocks (tone error 4.7 dB). The loop benches now
+find the operating point with a 1 TOhm shunt on every node (``rshunt=1e12``),
+which converged at slow_cold (tone error 0.04 dB in a trial run).
+
+Loop delay bench
+----------------
+
+The first eld bench left integrator 1 without a DC path, so the toggling DAC
+drove it into saturation and the DAC step was timed with its outputs off the
+virtual ground. Two 2 kOhm resistors across the banks now hold it in its linear
+range.

@@ -1,11 +1,11 @@
 """Figures of the whole-modulator benches from the waveforms that the deck writes."""
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from model.waveform import WaveformError, average, peak, read_wrdata, require, tone_amplitude, uniform_samples
+from model.waveform import (WaveformError, average, peak, read_wrdata, require, run_post, tone_amplitude,
+                            uniform_samples)
 
 CLOCK = 128e6
 FULL_SCALE = 0.5
@@ -69,21 +69,8 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, required=True, help="input tone in Hz")
     parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/loop.dat)")
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            parser.error("give --data or set SIGNOFF_DIR")
-        path = os.path.join(folder, "loop.dat")
-    try:
-        result = figures(read_wrdata(path), args.tone, path)
-    except WaveformError as error:
-        print(f"loop_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run_post("loop_post", parser, args, "loop.dat",
+                    lambda path: figures(read_wrdata(path), args.tone, path))
 
 if __name__ == "__main__":
     sys.exit(main())

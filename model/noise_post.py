@@ -1,12 +1,11 @@
 """Input-referred front-end noise from an ngspice .noise run, in total and by block."""
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from model.spice_raw import read_ascii_raw
-from model.waveform import WaveformError
+from model.waveform import WaveformError, run_post
 
 BAND = (1e3, 4e6)
 BLOCKS = (
@@ -74,21 +73,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", help="ASCII raw file (default $SIGNOFF_DIR/noise.raw)")
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            parser.error("give --data or set SIGNOFF_DIR")
-        path = os.path.join(folder, "noise.raw")
-    try:
-        result = figures(read_ascii_raw(path), path)
-    except WaveformError as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.5g}")
-    return 0
-
+    return run_post("noise_post", parser, args, "noise.raw",
+                    lambda path: figures(read_ascii_raw(path), path), digits=5)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,3 +1,6 @@
+import os
+import sys
+
 import numpy as np
 
 
@@ -67,3 +70,21 @@ def average(time, values, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
     return float(np.trapezoid(v, t) / (stop - start))
+
+
+def run_post(program, parser, args, default_name, compute, digits=6):
+    """Common end of the post scripts: find the data, print the figures, exit 1 on bad data."""
+    path = args.data
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("give --data or set SIGNOFF_DIR")
+        path = os.path.join(folder, default_name)
+    try:
+        result = compute(path)
+    except WaveformError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.{digits}g}")
+    return 0
