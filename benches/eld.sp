@@ -9,7 +9,8 @@ xretime clk q0 q1 q2 q3 q4 q5 q6 d0 d1 d2 d3 d4 d5 d6
 + refp refn vddd 0 retime
 xdac d0 d1 d2 d3 d4 d5 d6 dacp dacn refp refn ibd vdd vddd 0 dac
 xint1 inp inn vg1p vg1n x1p x1n trim0 trim1 trim2 vcm ibo1 vdd 0 integrator1
-xsum inp inn x1p x1n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6
+* the summer's integrator inputs are held, so only the k0 step reaches it
+xsum inp inn x2p x2n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6
 + k0n0 k0n1 k0n2 k0n3 k0n4 k0n5 k0n6 sp sn 0 summer
 xpre sp sn prep pren ibq vdd 0 qpre
 

@@ -99,19 +99,20 @@ let e3 = abs(thr3_mv)
 let e4 = abs(thr4_mv - lsb_mv)
 let e5 = abs(thr5_mv - 2 * lsb_mv)
 let e6 = abs(thr6_mv - 3 * lsb_mv)
-let worst = e0 > e1 ? e0 : e1
-let worst = worst > e2 ? worst : e2
-let worst = worst > e3 ? worst : e3
-let worst = worst > e4 ? worst : e4
-let worst = worst > e5 ? worst : e5
-let worst = worst > e6 ? worst : e6
+* ngspice takes > in a let line for output redirection, so gt is used
+let worst = e0 gt e1 ? e0 : e1
+let worst = worst gt e2 ? worst : e2
+let worst = worst gt e3 ? worst : e3
+let worst = worst gt e4 ? worst : e4
+let worst = worst gt e5 ? worst : e5
+let worst = worst gt e6 ? worst : e6
 let thr_err_lsb = worst / lsb_mv
 echo "thr_err_lsb = $&thr_err_lsb"
 
 * decision delay at 0.25 LSB overdrive, clock edge to q3
 meas tran tfall trig v(clk) val=vhalf rise=1 td=1195n targ v(q3) val=vhalf fall=1 td=1195n
 meas tran trise trig v(clk) val=vhalf rise=1 td=1211n targ v(q3) val=vhalf rise=1 td=1211n
-let t_decide_ns = (tfall > trise ? tfall : trise) * 1e9
+let t_decide_ns = (tfall gt trise ? tfall : trise) * 1e9
 echo "t_decide_ns = $&t_decide_ns"
 
 * power from supplies, references and clock source
