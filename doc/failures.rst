@@ -187,3 +187,44 @@ The first eld bench left integrator 1 without a DC path, so the toggling DAC
 drove it into saturation and the DAC step was timed with its outputs off the
 virtual ground. Two 2 kOhm resistors across the banks now hold it in its linear
 range.
+
+Quantizer thresholds across corners
+-----------------------------------
+
+The rows quantizer_thresholds and summer_lsb miss, and with them the swing rows
+at slow_cold and fast_hot, where the quantizer's effective gain and outer
+thresholds are off (CI run: thr_err_lsb 0.71 tt, 0.40 slow_cold, 11.2
+fast_hot, where q6 never trips inside the bench's 120 mV ramp). In an ideal
+loop with the thresholds measured at fast_hot, integrator 2 reaches 0.47 FS
+against 0.13 with nominal thresholds. Three attempts are recorded.
+
+1. First cut. The flipped-voltage-follower preamplifier and a 300 Ohm ladder
+   with 1 pF on the preamplifier's centre tap (thresholds at tt -75.0, -41.5,
+   -17.4, 1.9, 20.0, 44.1, 78.7 mV against 0, +-21, +-42, +-63 mV).
+2. Preamplifier variants and kickback trims. The degeneration (352 Ohm per
+   side) is about the follower's own 1/gm, so the follower loop sets the gain
+   (2.97 tt, 3.07 slow_cold, 2.71 fast_hot), and at fast_hot the follower's
+   drain headroom collapses (0.13 V). A source-degenerated shunt, a PMOS shunt
+   and mirror, and an isolated-well follower each failed (gain spread 2.5 to
+   2.6, no headroom at slow_cold, an operating point with the sources at
+   -1 V). Ladder units of 400 to 500 Ohm and stronger comparator dummies moved
+   the outer two thresholds in opposite directions by a few mV, so none closed
+   both.
+3. A scaled replica of the preamplifier driving the ladder, so that the taps
+   follow the preamplifier's gain. At DC a full-size copy tracked to 1e-6 and a
+   one-eighth copy to 3 to 6 %. Clocked, the high-impedance taps dip 170 to
+   250 mV at each clock edge against 100 to 125 mV at the preamplifier outputs,
+   which scales every threshold by a factor that depends on the tap
+   capacitance and differs by corner. The best case (45 fF per tap) gave
+   thr_err_lsb 0.37 at tt and 0.62 at fast_hot. The first cut was kept.
+
+The next step is to cut the kickback inside the comparator (dummies that
+cancel the tail's gate-source coupling as well) before a tracking ladder is
+judged again, and a preamplifier whose gain is a resistor ratio.
+
+ngspice redirection in a let line
+---------------------------------
+
+``>`` in a ``let`` line is taken as output redirection, so the quantizer bench
+first reported the falling-edge decision time and the first threshold's error
+in place of the worst. The comparisons are written with ``gt``.

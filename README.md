@@ -25,11 +25,53 @@ integrators carry mostly quantization noise and the opamps stay linear at
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, kit passives,
-estimated wire loads) and names the run that made it. No layout is drawn yet, so
-nothing here is from an extracted layout, and the model rows are not built yet.
+All figures in this table come from one run of `.ci/run` on a clean clone
+(`signoff run signoff/sokmod.toml`, 8 cores), on the schematic: transistor
+level, kit passives and estimated wire loads. No layout is drawn yet, so no
+figure is from an extracted layout, and the rows judged on the Python model
+(SNDR, THD, agreement) have no model yet. Noise is a .noise estimate at 85 C
+at every corner, because ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_tt: output against input fundamental, 1 MHz, -3 dBFS | at most 1 dB | 0.015 | | | met |
+| function: the same at every corner | at most 1 dB | 0.015 | 0.772 | 0.010 | met |
+| swing_int1_1mhz: integrator 1 peak, 1 MHz | at most 0.4 FS | 0.327 | 0.474 | 0.328 | missed at slow_cold, pending |
+| swing_int2_1mhz: integrator 2 peak, 1 MHz | at most 0.4 FS | 0.250 | 0.366 | 0.737 | missed at fast_hot, pending |
+| swing_int1_4mhz: integrator 1 peak, 4 MHz | at most 0.4 FS | 0.314 | 0.537 | 0.454 | missed, pending |
+| swing_int2_4mhz: integrator 2 peak, 4 MHz | at most 0.4 FS | 0.313 | 0.397 | 0.735 | missed at fast_hot, pending |
+| power, tt, 1.2 V | at most 6.5 mW | 4.19 | | | met |
+| noise, input-referred, 1 kHz to 4 MHz, 85 C | at most 35 nV/rtHz | 24.0 | 22.4 | 25.6 | met |
+| pm_diff_opamp1 | at least 55 deg | 71.7 | 69.6 | 74.3 | met |
+| pm_cm_opamp1 | at least 55 deg | 74.0 | 72.6 | 76.0 | met |
+| pm_diff_opamp2 | at least 55 deg | 66.3 | 64.4 | 68.5 | met |
+| pm_cm_opamp2 | at least 55 deg | 65.6 | 69.7 | 67.2 | met |
+| pm_dac_bias | at least 55 deg | 69.9 | 71.5 | 68.0 | met |
+| sndr, thd, agreement (model) | 58 dB, -64 dBc, 0.3 dB | | | | model not built, pending |
+
+The project's own rows come from the design review and the block budgets:
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| summer_k0_weight | at most 5 % | 0.83 | 1.50 | 0.15 | met |
+| summer_lsb | at most 2 % | 0.14 | 3.10 | 10.0 | missed, pending |
+| summer_k0_settling, 0.44 T after the step | at least 98 % | 100 | 100 | 100 | met |
+| summer_pole | at most 0.06 T | 0.029 | 0.027 | 0.035 | met |
+| trim_capacitance | at most 1 % | 0.012 | 0.062 | 0.056 | met |
+| trim_switch | at most 300 Ohm | 87 | 226 | 66 | met |
+| dac_headroom | at least 50 mV | 85.5 | 61.0 | 68.8 | met |
+| dac_unit_current | at most 1 % | 0.23 | 0.59 | 0.10 | met |
+| eld_delay | 0.53 to 0.59 T | 0.551 | 0.574 | 0.538 | met |
+| opamp1_gain | at least 50 dB | 70.5 | 65.9 | 66.1 | met |
+| opamp2_gain | at least 45 dB | 62.6 | 58.2 | 54.8 | met |
+| quantizer_thresholds | at most 0.25 LSB | 0.71 | 0.40 | 11.2 | missed, pending |
+
+The swing rows miss where the quantizer's thresholds do. The preamplifier's
+gain follows its bias rather than its resistor ratio (2.97 tt, 3.07 slow_cold,
+2.71 fast_hot), and comparator kickback pushes the outer thresholds out. At
+fast_hot the top comparator never trips inside the quantizer bench's ramp, and
+an ideal loop with those thresholds reaches 0.47 FS in integrator 2. Three
+attempts at the quantizer are recorded in doc/failures.rst.
 
 ## Using it
 
@@ -74,4 +116,30 @@ benches search it with a replica of Rin against one trim bank before each run.
 
 ## Simulation cost
 
-CPU_TIME_TEXT
+The whole modulator has 449 MOS devices, 171 kit resistors and 71 MIM
+capacitors. The loop benches run ngspice with gear integration, reltol 1e-3
+and the KLU solver; KLU does not serve .noise, which the noise bench runs
+without it.
+
+| Run | Time |
+|---|---|
+| 32 clocks of the whole modulator at tt, transient alone | 98 s (3.1 s a clock, one core) |
+| the same 32 clocks with the default solver and reltol 1e-4 | 492 s |
+| the same 32 clocks with KLU and reltol 1e-4 | 167 s |
+| loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
+| one whole `.ci/run` on a clean clone, 8 cores | 17 min 22 s wall, 104 min CPU |
+
+The tolerance was checked once at tt with the same netlist: reltol 1e-4 gave
+a tone error of 0.011 dB, 4.152 mW and swings of 0.261 and 0.211 FS, against
+0.014 dB, 4.151 mW, 0.319 and 0.214 FS at 1e-3. The swing is the peak of one
+256-clock record, so it moves by this much whenever the bit sequence does.
+
+The operating point of the whole loop is found with a 1 TOhm shunt on every
+node (`rshunt`). Without it the Newton steps of the closed loop, whose
+integrators have no DC feedback of their own, fail at slow_cold.
+
+Junction areas and perimeters come from the kit's sg13_lv subcircuits: in a
+check deck, a 3 um, two-finger PMOS of retime showed as = 1.02 pm2 and
+ad = 0.57 pm2. The rsil and rppd models make thermal noise in .noise (a lone
+rsil and rppd divider gave 2.27 nV/rtHz against 2.33 computed), and the noise
+bench lists the Rin network's part (13.6 nV/rtHz at tt, 85 C).
