@@ -41,12 +41,12 @@ C {lab_pin.sym} -280 480 0 0 {name=l14 lab=t1}
 C {lab_pin.sym} -320 450 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} -280 450 0 0 {name=l16 lab=vdd}
 T {20 uA tail for 16 nV/rtHz} -250 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MT2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MT2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 0 {name=l17 lab=t2}
 C {lab_pin.sym} -280 630 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -320 600 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} -280 600 0 0 {name=l20 lab=vss}
-T {0.3 uA tail, triode is harmless: master loop crossover near 200 kHz keeps gate-line noise out of band} -250 580 0 0 0.2 0.2 {}
+T {5 uA tail: the gate line must hold against switching kicks, triode at slow_cold is harmless} -250 580 0 0 0.2 0.2 {}
 T {replica amplifier} 300 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1A l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l21 lab=t1}
@@ -119,13 +119,13 @@ C {lab_pin.sym} 1520 180 0 0 {name=l56 lab=t2}
 C {lab_pin.sym} 1480 150 0 0 {name=l57 lab=refn}
 C {lab_pin.sym} 1520 150 0 0 {name=l58 lab=vss}
 T {as M2A} 1550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M2C l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M2C l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1520 330 0 0 {name=l60 lab=a2}
 C {lab_pin.sym} 1480 300 0 0 {name=l61 lab=a2}
 C {lab_pin.sym} 1520 300 0 0 {name=l62 lab=vdd}
-T {small: mirror pole far above the slow crossover} 1550 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M2D l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {near the unit current density: load sits at the pg level} 1550 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M2D l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1520 480 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 1480 450 0 0 {name=l65 lab=a2}

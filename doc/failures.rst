@@ -155,7 +155,7 @@ budget of 25. The units, the master, and the common-mode sinks now carry rsil
 source resistors (0.19 V and 0.27 V of drop, tracking Rin at every corner), the
 sinks have a gate line of their own that both sinks share, so its noise cancels
 differentially, and the master loop was slowed to about 200 kHz to keep the
-amplifiers' noise out of the band. The DAC now gives 16.8 to 19.7 nV/rtHz. An
+amplifiers' noise out of the band. The DAC then gave 16.8 to 19.7 nV/rtHz. An
 rppd version reached only 21.7 nV/rtHz at fast_hot, because its drop falls by
 about 27 % from slow_cold to fast_hot.
 
@@ -228,3 +228,20 @@ ngspice redirection in a let line
 ``>`` in a ``let`` line is taken as output redirection, so the quantizer bench
 first reported the falling-edge decision time and the first threshold's error
 in place of the worst. The comparisons are written with ``gt``.
+
+DAC gate line in the loop
+-------------------------
+
+With the master loop slowed to about 200 kHz (a 0.3 uA amplifier tail), the
+loop at slow_cold read its output 0.77 dB low at 1 MHz and 0.86 dB at 4 MHz,
+and integrator 1 reached 0.47 and 0.54 FS (CI run), although the DAC bench
+read every step within 0.5 %. Swapping cells showed the cause: the new opamp1
+with the first DAC gave 0.05 dB and 0.31 FS at slow_cold, the first opamp1 with
+the new DAC gave 0.82 dB and 0.58 FS. Ammeters at the virtual grounds then
+showed 25.6 uA for each unit in the loop against 22.5 uA in the DAC bench, with
+the unit gate line 40 mV below its operating point and creeping back over
+microseconds. Switching kicks on the unit drains couple into the 30 pF gate
+line, and an amplifier with a 0.3 uA tail cannot hold it. The master
+amplifier's tail is back at 5 uA with its loads at 8/8 um (crossover 1.2 to
+1.5 MHz, 60 to 62 degrees, stab_dac_bias), and the DAC's part of the noise
+rises to 17.6 to 21.1 nV/rtHz (total 23.0 to 26.7, noise bench).
