@@ -175,8 +175,8 @@ timestep too small". Its operating point is ill-conditioned: the integrators
 have no DC feedback of their own, the loop closes at DC only through the
 quantizer, and the comparator and register latches are bistable. Starting the
 transient from zero with ramped supplies (uic) was tried and failed: the DAC's
-master loop, slowed for noise, needs tens of microseconds to start, and the
-loop had not settled after 32 clocks (tone error 4.7 dB). The loop benches now
+master loop, slowed for noise at the time, needed tens of microseconds to
+start, and the loop had not settled after 32 clocks (tone error 4.7 dB). The loop benches now
 find the operating point with a 1 TOhm shunt on every node (``rshunt=1e12``),
 which converged at slow_cold (tone error 0.04 dB in a trial run).
 

@@ -1,0 +1,35 @@
+import pytest
+
+from model import loop_bench
+
+
+def test_printed_takes_the_last_value():
+    output = "trim_code = 2\nsomething else\ntrim_code = 5\n"
+    assert loop_bench.printed(output, "trim_code") == 5
+
+
+@pytest.mark.parametrize("output", ["", "trim_code = \n", "trim_code = x3\n", "other_code = 4\n"])
+def test_printed_refuses_missing_or_garbled(output):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.printed(output, "trim_code")
+
+
+def test_deck_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(loop_bench.BenchError, match="SIGNOFF_HEADER"):
+        loop_bench.deck("title", {}, [])
+
+
+def test_deck_orders_header_netlist_params_and_levels(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    lines = loop_bench.deck("title", {"fin": 1e6, "trimcode": 3}, ["spice/sokmod.spice"]).splitlines()
+    assert lines[:5] == ["title", ".include /run/header.spice", ".include /run/cells.spice",
+                         ".param fin=1000000.0", ".param trimcode=3"]
+    assert lines[5].endswith("spice/sokmod.spice") and lines[-1] == ".end"
+
+
+def test_main_without_signoff_exits_nonzero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert loop_bench.main(["--tone", "1e6"]) == 1
+    assert "loop_bench:" in capsys.readouterr().err

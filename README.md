@@ -34,19 +34,19 @@ at every corner, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: output against input fundamental, 1 MHz, -3 dBFS | at most 1 dB | 0.015 | | | met |
-| function: the same at every corner | at most 1 dB | 0.015 | 0.772 | 0.010 | met |
-| swing_int1_1mhz: integrator 1 peak, 1 MHz | at most 0.4 FS | 0.327 | 0.474 | 0.328 | missed at slow_cold, pending |
-| swing_int2_1mhz: integrator 2 peak, 1 MHz | at most 0.4 FS | 0.250 | 0.366 | 0.737 | missed at fast_hot, pending |
-| swing_int1_4mhz: integrator 1 peak, 4 MHz | at most 0.4 FS | 0.314 | 0.537 | 0.454 | missed, pending |
-| swing_int2_4mhz: integrator 2 peak, 4 MHz | at most 0.4 FS | 0.313 | 0.397 | 0.735 | missed at fast_hot, pending |
+| function_tt: output against input fundamental, 1 MHz, -3 dBFS | at most 1 dB | 0.019 | | | met |
+| function: the same at every corner | at most 1 dB | 0.019 | 0.010 | 0.001 | met |
+| swing_int1_1mhz: integrator 1 peak, 1 MHz | at most 0.4 FS | 0.289 | 0.295 | 0.330 | met |
+| swing_int2_1mhz: integrator 2 peak, 1 MHz | at most 0.4 FS | 0.332 | 0.314 | 0.737 | missed at fast_hot, pending |
+| swing_int1_4mhz: integrator 1 peak, 4 MHz | at most 0.4 FS | 0.318 | 0.340 | 0.459 | missed at fast_hot, pending |
+| swing_int2_4mhz: integrator 2 peak, 4 MHz | at most 0.4 FS | 0.303 | 0.293 | 0.710 | missed at fast_hot, pending |
 | power, tt, 1.2 V | at most 6.5 mW | 4.19 | | | met |
-| noise, input-referred, 1 kHz to 4 MHz, 85 C | at most 35 nV/rtHz | 24.0 | 22.4 | 25.6 | met |
+| noise, input-referred, 1 kHz to 4 MHz, 85 C | at most 35 nV/rtHz | 24.9 | 23.0 | 26.7 | met |
 | pm_diff_opamp1 | at least 55 deg | 71.7 | 69.6 | 74.3 | met |
 | pm_cm_opamp1 | at least 55 deg | 74.0 | 72.6 | 76.0 | met |
 | pm_diff_opamp2 | at least 55 deg | 66.3 | 64.4 | 68.5 | met |
 | pm_cm_opamp2 | at least 55 deg | 65.6 | 69.7 | 67.2 | met |
-| pm_dac_bias | at least 55 deg | 69.9 | 71.5 | 68.0 | met |
+| pm_dac_bias | at least 55 deg | 59.8 | 61.6 | 61.8 | met |
 | sndr, thd, agreement (model) | 58 dB, -64 dBc, 0.3 dB | | | | model not built, pending |
 
 The project's own rows come from the design review and the block budgets:
@@ -59,19 +59,20 @@ The project's own rows come from the design review and the block budgets:
 | summer_pole | at most 0.06 T | 0.029 | 0.027 | 0.035 | met |
 | trim_capacitance | at most 1 % | 0.012 | 0.062 | 0.056 | met |
 | trim_switch | at most 300 Ohm | 87 | 226 | 66 | met |
-| dac_headroom | at least 50 mV | 85.5 | 61.0 | 68.8 | met |
-| dac_unit_current | at most 1 % | 0.23 | 0.59 | 0.10 | met |
-| eld_delay | 0.53 to 0.59 T | 0.551 | 0.574 | 0.538 | met |
+| dac_headroom | at least 50 mV | 89.5 | 60.4 | 68.8 | met |
+| dac_unit_current | at most 1 % | 0.19 | 0.38 | 0.60 | met |
+| eld_delay | 0.53 to 0.59 T | 0.551 | 0.575 | 0.539 | met |
 | opamp1_gain | at least 50 dB | 70.5 | 65.9 | 66.1 | met |
 | opamp2_gain | at least 45 dB | 62.6 | 58.2 | 54.8 | met |
 | quantizer_thresholds | at most 0.25 LSB | 0.71 | 0.40 | 11.2 | missed, pending |
 
-The swing rows miss where the quantizer's thresholds do. The preamplifier's
-gain follows its bias rather than its resistor ratio (2.97 tt, 3.07 slow_cold,
-2.71 fast_hot), and comparator kickback pushes the outer thresholds out. At
-fast_hot the top comparator never trips inside the quantizer bench's ramp, and
-an ideal loop with those thresholds reaches 0.47 FS in integrator 2. Three
-attempts at the quantizer are recorded in doc/failures.rst.
+The swing rows miss at fast_hot, where the quantizer's thresholds do. The
+preamplifier's gain follows its bias rather than its resistor ratio (2.97 tt,
+3.07 slow_cold, 2.71 fast_hot), and comparator kickback pushes the outer
+thresholds out. At fast_hot the top comparator never trips inside the
+quantizer bench's ramp, and an ideal loop with those thresholds reaches
+0.47 FS in integrator 2. Three attempts at the quantizer are recorded in
+doc/failures.rst.
 
 ## Using it
 
@@ -127,7 +128,7 @@ without it.
 | the same 32 clocks with the default solver and reltol 1e-4 | 492 s |
 | the same 32 clocks with KLU and reltol 1e-4 | 167 s |
 | loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
-| one whole `.ci/run` on a clean clone, 8 cores | 17 min 22 s wall, 104 min CPU |
+| one whole `.ci/run` on a clean clone, 8 cores | 17 min 17 s wall, 119 min CPU |
 
 The tolerance was checked once at tt with the same netlist: reltol 1e-4 gave
 a tone error of 0.011 dB, 4.152 mW and swings of 0.261 and 0.211 FS, against
