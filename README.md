@@ -103,6 +103,17 @@ The trim code must be chosen for the part: code 3 is nominal, and the
 time constant Rin C1 should land within 8 % of T/0.75 (10.42 ns). The loop
 benches search it with a replica of Rin against one trim bank before each run.
 
+## Loop coefficients
+
+The loop is built for an excess delay of 0.56 T (0.551 T measured at tt):
+w1 = 0.75, w2 = 1.0, c1 = 2.75, c2 = 1.333, k0 = 1.0, b2 = -0.1 and
+b3 = 1 + k0 + c1 b2 = 1.725. Rin is 4 kOhm of rsil per side, and both
+integrators use the same trim bank (C_nom = 2.6 pF, 0.68 to 1.41 of it in seven
+equal steps), so R2 is 3.0 kOhm rather than 8 kOhm with a 0.98 pF bank. The
+feed-in to integrator 2 is 30 kOhm per side, crossed to give the negative b2.
+The summer's unit is 10 kOhm of rppd for a weight of 1, so the summing
+attenuation is 1/6.808 and one LSB is 21.0 mV differential there.
+
 ## Files
 
 | Folder | Contents |
@@ -128,7 +139,7 @@ without it.
 | the same 32 clocks with the default solver and reltol 1e-4 | 492 s |
 | the same 32 clocks with KLU and reltol 1e-4 | 167 s |
 | loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
-| one whole `.ci/run` on a clean clone, 8 cores | 17 min 17 s wall, 119 min CPU |
+| one whole `.ci/run` on a clean clone, 8 cores | 16 min 5 s wall, 114 min CPU |
 
 The tolerance was checked once at tt with the same netlist: reltol 1e-4 gave
 a tone error of 0.011 dB, 4.152 mW and swings of 0.261 and 0.211 FS, against
