@@ -141,6 +141,9 @@ without it.
 | loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
 | one whole `.ci/run` on a clean clone, 8 cores | 16 min 5 s wall, 114 min CPU |
 
+The 32-clock and loop_1mhz timings were taken on the first cells, before
+opamp1 and the DAC were reworked for noise, which added about 20 devices.
+
 The tolerance was checked once at tt with the same netlist: reltol 1e-4 gave
 a tone error of 0.011 dB, 4.152 mW and swings of 0.261 and 0.211 FS, against
 0.014 dB, 4.151 mW, 0.319 and 0.214 FS at 1e-3. The swing is the peak of one
