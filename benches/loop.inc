@@ -36,7 +36,7 @@ cl6 dout6 0 10f
 
 .save v(inp) v(inn) v(clk) v(vdd) v(vddd) v(refp) v(refn) v(ibias)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
-+ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(probe_vg)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(vvdd) i(vvddd) i(vrefp) i(vrefn)
 .options method=gear reltol=1e-3 klu rshunt=1e12
 

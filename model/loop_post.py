@@ -37,7 +37,8 @@ def figures(vectors, tone, path="waveforms"):
     cycles = int(round(cycles))
 
     bits = [f"dout{k}" for k in range(UNITS)]
-    require(vectors, ["time", "inp", "inn", "x1p", "x1n", "x2p", "x2n", "vddd"] + bits, path)
+    supplies = [f"{kind}_{pin}" for pin in PINS for kind in ("v", "i")]
+    require(vectors, ["time", "inp", "inn", "x1p", "x1n", "x2p", "x2n", "vddd"] + bits + supplies, path)
     time = vectors["time"]
 
     vddd = average(time, vectors["vddd"], start, stop)
@@ -47,7 +48,7 @@ def figures(vectors, tone, path="waveforms"):
     count = RECORD * INPUT_SAMPLES
     differential = vectors["inp"] - vectors["inn"]
     pins = uniform_samples(time, differential, start, period / INPUT_SAMPLES, count)
-    source = tone_amplitude(pins, cycles * 1)
+    source = tone_amplitude(pins, cycles)
     if source <= 0 or output <= 0:
         raise WaveformError("no tone at the input or the output")
 
@@ -58,9 +59,8 @@ def figures(vectors, tone, path="waveforms"):
         "int1_swing_fs": peak(time, vectors["x1p"] - vectors["x1n"], start, stop) / FULL_SCALE,
         "int2_swing_fs": peak(time, vectors["x2p"] - vectors["x2n"], start, stop) / FULL_SCALE,
     }
-    if all(f"v_{pin}" in vectors and f"i_{pin}" in vectors for pin in PINS):
-        delivered = sum(vectors[f"v_{pin}"] * vectors[f"i_{pin}"] for pin in PINS)
-        result["power_mw"] = 1e3 * average(time, delivered, start, stop)
+    delivered = sum(vectors[f"v_{pin}"] * vectors[f"i_{pin}"] for pin in PINS)
+    result["power_mw"] = 1e3 * average(time, delivered, start, stop)
     return result
 
 

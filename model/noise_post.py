@@ -57,15 +57,17 @@ def figures(vectors, path="noise"):
 
     parts = {block: 0.0 for block, _ in BLOCKS}
     parts["other"] = 0.0
-    for name in generators(vectors):
+    names = generators(vectors)
+    if not names:
+        raise WaveformError(f"{path}: no noise generators listed; run .noise with a summary count")
+    for name in names:
         for density in vectors[name]:
             parts[block_of(name)] += band_average(frequency, (density / gain) ** 2)
-    if parts and sum(parts.values()) > 0:
-        listed = 1e9 * np.sqrt(sum(parts.values()))
-        if abs(listed / result["vn_avg_nv"] - 1) > 0.01:
-            raise WaveformError(f"{path}: the generators add to {listed:.3g} nV, not the total")
-        for block, power in parts.items():
-            result[f"vn_{block}_nv"] = 1e9 * np.sqrt(power)
+    listed = 1e9 * np.sqrt(sum(parts.values()))
+    if abs(listed / result["vn_avg_nv"] - 1) > 0.01:
+        raise WaveformError(f"{path}: the generators add to {listed:.3g} nV, not the total")
+    for block, power in parts.items():
+        result[f"vn_{block}_nv"] = 1e9 * np.sqrt(power)
     return result
 
 

@@ -8,7 +8,10 @@ PERIOD = 1 / loop_post.CLOCK
 STEPS = 32
 
 
-def synthetic(tone=1e6, amplitude=0.354, x1=(0.1, -0.05), square=True, vddd=1.2, currents=None):
+QUIET_PINS = {"vdd": (1.2, 0.0), "vddd": (1.2, 0.0), "refp": (0.85, 0.0), "refn": (0.35, 0.0), "ibias": (0.5, 0.0)}
+
+
+def synthetic(tone=1e6, amplitude=0.354, x1=(0.1, -0.05), square=True, vddd=1.2, currents=QUIET_PINS):
     """Waveforms of an ideal modulator record: a sine at the pins and a square wave out of the DAC."""
     clocks = loop_post.SETTLE + loop_post.RECORD + 2
     time = np.arange(clocks * STEPS + 1) * PERIOD / STEPS
@@ -25,10 +28,9 @@ def synthetic(tone=1e6, amplitude=0.354, x1=(0.1, -0.05), square=True, vddd=1.2,
     vectors["x1n"] = 0.6 - bump / 2
     vectors["x2p"] = 0.6 + bump / 4
     vectors["x2n"] = 0.6 - bump / 4
-    if currents:
-        for pin, (volts, amps) in currents.items():
-            vectors[f"v_{pin}"] = np.full_like(time, volts)
-            vectors[f"i_{pin}"] = np.full_like(time, amps)
+    for pin, (volts, amps) in currents.items():
+        vectors[f"v_{pin}"] = np.full_like(time, volts)
+        vectors[f"i_{pin}"] = np.full_like(time, amps)
     return vectors
 
 
@@ -104,10 +106,11 @@ def test_short_record_is_refused():
         loop_post.figures({name: value[cut] for name, value in vectors.items()}, 1e6)
 
 
-def test_missing_vector_is_refused():
+@pytest.mark.parametrize("name", ["dout3", "i_refn"])
+def test_missing_vector_is_refused(name):
     vectors = synthetic()
-    del vectors["dout3"]
-    with pytest.raises(WaveformError, match="dout3"):
+    del vectors[name]
+    with pytest.raises(WaveformError, match=name):
         loop_post.figures(vectors, 1e6)
 
 

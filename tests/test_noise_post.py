@@ -73,6 +73,14 @@ def test_parts_that_miss_the_total_are_refused(tmp_path):
         noise_post.figures(read_ascii_raw(tmp_path / "noise.raw"))
 
 
+def test_run_without_generators_is_refused(tmp_path):
+    vectors = {name: value for name, value in resistor_case().items() if name in
+               ("frequency", "inoise_spectrum", "onoise_spectrum")}
+    write_raw(tmp_path / "noise.raw", vectors, len(vectors["frequency"]))
+    with pytest.raises(WaveformError, match="generators"):
+        noise_post.figures(read_ascii_raw(tmp_path / "noise.raw"))
+
+
 def test_garbled_and_missing_files_exit_nonzero(tmp_path, capsys):
     vectors = resistor_case()
     path = tmp_path / "noise.raw"
