@@ -211,8 +211,10 @@ against 0.13 with nominal thresholds. Three attempts are recorded.
    the outer two thresholds in opposite directions by a few mV, so none closed
    both.
 3. A scaled replica of the preamplifier driving the ladder, so that the taps
-   follow the preamplifier's gain. At DC a full-size copy tracked to 1e-6 and a
-   one-eighth copy to 3 to 6 %. Clocked, the high-impedance taps dip 170 to
+   follow the preamplifier's gain. At DC a full-size copy tracked to 1e-6 once
+   its finger counts matched the preamplifier's (7 % off before), and a
+   one-eighth copy to 3 to 6 % once its PMOS loads were widened 1.375 times
+   (its output common mode had sat 59 mV low). Clocked, the high-impedance taps dip 170 to
    250 mV at each clock edge against 100 to 125 mV at the preamplifier outputs,
    which scales every threshold by a factor that depends on the tap
    capacitance and differs by corner. The best case (45 fF per tap) gave
