@@ -10,7 +10,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists sim test clean
+CORNER ?= tt
+
+.PHONY: all setup netlists sim test record clean
 
 all: netlists
 
@@ -39,6 +41,10 @@ build/setup.done: requirements.txt
 
 sim: setup netlists
 	signoff sim signoff/sokmod.toml loop_1mhz --corner tt
+
+# 2048 clocks of the whole modulator, about two hours on one core
+record: setup netlists
+	signoff sim signoff/sokmod.toml record_1mhz --corner $(CORNER)
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

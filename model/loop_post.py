@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from model import spectrum
 from model.waveform import (WaveformError, average, peak, read_wrdata, require, run_post, tone_amplitude,
                             uniform_samples)
 
@@ -14,7 +15,8 @@ SETTLE = 32
 RECORD = 256
 SAMPLE_PHASE = 0.95
 INPUT_SAMPLES = 16
-PINS = ("vdd", "vddd", "refp", "refn", "ibias")
+PINS = ("vdd", "vddd", "refp", "refn", "ibias", "clk")
+BAND = 4e6
 
 
 def dac_levels(time, bits, start, count, period=1 / CLOCK, phase=SAMPLE_PHASE, threshold=None):
@@ -27,13 +29,26 @@ def dac_levels(time, bits, start, count, period=1 / CLOCK, phase=SAMPLE_PHASE, t
     return FULL_SCALE * (2 * ones - UNITS) / UNITS
 
 
-def figures(vectors, tone, path="waveforms"):
+def coherent_tone(tone, clocks, prime=False):
+    """The tone on the nearest whole bin of a record of `clocks`, on a prime bin if asked."""
+    target = tone * clocks / CLOCK
+    if target < 1:
+        raise WaveformError(f"{tone:g} Hz makes less than one cycle in {clocks} clocks")
+    candidates = range(max(2, int(target) - 50), int(target) + 52)
+    if prime:
+        candidates = [k for k in candidates if all(k % d for d in range(2, int(k ** 0.5) + 1))]
+    else:
+        candidates = [max(1, int(round(target)))]
+    return min(candidates, key=lambda k: (abs(k - target), k)) * CLOCK / clocks
+
+
+def figures(vectors, tone, path="waveforms", clocks=RECORD):
     period = 1 / CLOCK
     start = SETTLE * period
-    stop = start + RECORD * period
-    cycles = tone * RECORD * period
+    stop = start + clocks * period
+    cycles = tone * clocks * period
     if abs(cycles - round(cycles)) > 1e-6:
-        raise WaveformError(f"{tone:g} Hz is not coherent with {RECORD} clocks")
+        raise WaveformError(f"{tone:g} Hz is not coherent with {clocks} clocks")
     cycles = int(round(cycles))
 
     bits = [f"dout{k}" for k in range(UNITS)]
@@ -42,10 +57,10 @@ def figures(vectors, tone, path="waveforms"):
     time = vectors["time"]
 
     vddd = average(time, vectors["vddd"], start, stop)
-    levels = dac_levels(time, [vectors[b] for b in bits], start, RECORD, threshold=vddd / 2)
+    levels = dac_levels(time, [vectors[b] for b in bits], start, clocks, threshold=vddd / 2)
     output = tone_amplitude(levels, cycles)
 
-    count = RECORD * INPUT_SAMPLES
+    count = clocks * INPUT_SAMPLES
     differential = vectors["inp"] - vectors["inn"]
     pins = uniform_samples(time, differential, start, period / INPUT_SAMPLES, count)
     source = tone_amplitude(pins, cycles)
@@ -61,6 +76,20 @@ def figures(vectors, tone, path="waveforms"):
     }
     delivered = sum(vectors[f"v_{pin}"] * vectors[f"i_{pin}"] for pin in PINS)
     result["power_mw"] = 1e3 * average(time, delivered, start, stop)
+    return result
+
+
+def record_figures(vectors, tone, clocks, path="waveforms"):
+    """Figures of a long record: the loop bench's, then the spectrum of the DAC levels in full-scale units."""
+    result = figures(vectors, tone, path, clocks)
+    start = SETTLE / CLOCK
+    vddd = average(vectors["time"], vectors["vddd"], start, start + clocks / CLOCK)
+    levels = dac_levels(vectors["time"], [vectors[f"dout{k}"] for k in range(UNITS)], start, clocks,
+                        threshold=vddd / 2)
+    try:
+        result.update(spectrum.analyse(levels / FULL_SCALE, tone, CLOCK, BAND))
+    except spectrum.SpectrumError as error:
+        raise WaveformError(f"{path}: {error}") from None
     return result
 
 

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from model import loop_bench
@@ -33,3 +35,26 @@ def test_main_without_signoff_exits_nonzero(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert loop_bench.main(["--tone", "1e6"]) == 1
     assert "loop_bench:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case, failed", [("op_found_by_source_stepping.log", False),
+                                          ("op_transient.log", True)])
+def test_operating_point_failure_fails_the_bench(tmp_path, monkeypatch, case, failed):
+    log = open(f"tests/cases/{case}").read()
+    fake = tmp_path / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat <<'END'\n{log}END\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    if failed:
+        with pytest.raises(loop_bench.BenchError, match="(?i)source stepping failed"):
+            loop_bench.simulate(tmp_path, "loop", "title\n.end\n")
+    else:
+        assert "Source stepping completed" in loop_bench.simulate(tmp_path, "loop", "title\n.end\n")
+
+
+def test_transient_block_runs_the_record_and_writes_every_probe():
+    lines = loop_bench.transient(2048).splitlines()
+    assert lines[3] == f"tran 100p {(32 + 2048) / 128e6 + 5e-9:.6g}"
+    columns = lines[-2].split()
+    assert columns[:2] == ["wrdata", "loop.dat"]
+    assert {"i_clk", "v_clk", "dout6", "x2n"} <= set(columns)

@@ -8,12 +8,14 @@ PERIOD = 1 / loop_post.CLOCK
 STEPS = 32
 
 
-QUIET_PINS = {"vdd": (1.2, 0.0), "vddd": (1.2, 0.0), "refp": (0.85, 0.0), "refn": (0.35, 0.0), "ibias": (0.5, 0.0)}
+QUIET_PINS = {"vdd": (1.2, 0.0), "vddd": (1.2, 0.0), "refp": (0.85, 0.0), "refn": (0.35, 0.0), "ibias": (0.5, 0.0),
+              "clk": (0.6, 0.0)}
 
 
-def synthetic(tone=1e6, amplitude=0.354, x1=(0.1, -0.05), square=True, vddd=1.2, currents=QUIET_PINS):
+def synthetic(tone=1e6, amplitude=0.354, x1=(0.1, -0.05), square=True, vddd=1.2, currents=QUIET_PINS,
+              record=loop_post.RECORD):
     """Waveforms of an ideal modulator record: a sine at the pins and a square wave out of the DAC."""
-    clocks = loop_post.SETTLE + loop_post.RECORD + 2
+    clocks = loop_post.SETTLE + record + 2
     time = np.arange(clocks * STEPS + 1) * PERIOD / STEPS
     sine = amplitude * np.sin(2 * np.pi * tone * time)
     clock_index = np.floor(time / PERIOD - 0.5).astype(int)
@@ -67,9 +69,9 @@ def test_swing_takes_the_larger_side_in_both_orders():
 
 def test_power_counts_every_pin_with_its_sign():
     currents = {"vdd": (1.2, 2e-3), "vddd": (1.2, 0.5e-3), "refp": (0.85, 0.2e-3),
-                "refn": (0.35, -0.1e-3), "ibias": (0.5, 1e-5)}
+                "refn": (0.35, -0.1e-3), "ibias": (0.5, 1e-5), "clk": (0.6, 0.3e-3)}
     result = loop_post.figures(synthetic(currents=currents), 1e6)
-    expected = 1.2 * 2 + 1.2 * 0.5 + 0.85 * 0.2 - 0.35 * 0.1 + 0.5 * 0.01
+    expected = 1.2 * 2 + 1.2 * 0.5 + 0.85 * 0.2 - 0.35 * 0.1 + 0.5 * 0.01 + 0.6 * 0.3
     assert result["power_mw"] == pytest.approx(expected, rel=1e-9)
 
 
@@ -106,7 +108,7 @@ def test_short_record_is_refused():
         loop_post.figures({name: value[cut] for name, value in vectors.items()}, 1e6)
 
 
-@pytest.mark.parametrize("name", ["dout3", "i_refn"])
+@pytest.mark.parametrize("name", ["dout3", "i_refn", "i_clk"])
 def test_missing_vector_is_refused(name):
     vectors = synthetic()
     del vectors[name]
@@ -139,3 +141,23 @@ def test_written_file_round_trip(tmp_path, capsys):
     assert loop_post.main(["--tone", "1e6", "--data", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["input_peak_v"]) == pytest.approx(0.354, rel=1e-3)
+
+
+def test_coherent_tone_on_whole_and_prime_bins():
+    assert loop_post.coherent_tone(1e6, 256) == 1e6
+    assert loop_post.coherent_tone(4e6, 256) == 4e6
+    assert loop_post.coherent_tone(1e6, 2048, prime=True) == pytest.approx(17 * 128e6 / 2048)
+    assert loop_post.coherent_tone(1e6, 16384, prime=True) == pytest.approx(127 * 128e6 / 16384)
+    with pytest.raises(WaveformError):
+        loop_post.coherent_tone(1e3, 256)
+
+
+def test_record_spectrum_of_a_square_wave():
+    tone = 128e6 / 256
+    result = loop_post.record_figures(synthetic(tone=tone, record=2048), tone, 2048)
+    # a sampled square wave of +-1 at 256 clocks a cycle: harmonics fall as sin(pi/256)/sin(k pi/256)
+    assert result["tone_dbfs"] == pytest.approx(20 * np.log10(4 / 256 / np.sin(np.pi / 256)), abs=0.01)
+    assert result["h3_dbc"] == pytest.approx(20 * np.log10(np.sin(np.pi / 256) / np.sin(3 * np.pi / 256)),
+                                             abs=0.05)
+    assert result["h2_dbc"] < -100
+    assert result["sndr_db"] < result["snr_db"]
