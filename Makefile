@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 CORNER ?= tt
 
-.PHONY: all setup netlists sim test record clean
+.PHONY: all setup netlists sim test record startup-loop clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ sim: setup netlists
 # 2048 clocks of the whole modulator, about two hours on one core
 record: setup netlists
 	signoff sim signoff/sokmod.toml record_1mhz --corner $(CORNER)
+
+# the whole modulator from zero with the clock running, 8 us
+startup-loop: setup netlists
+	signoff sim signoff/sokmod.toml startup_loop --corner $(CORNER)
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -4,21 +4,6 @@
 xdut inp inn refp refn ibias clk trim0 trim1 trim2
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 vdd vddd 0 sokmod
 
-* supplies, reference and bias
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.2
-vvddd vddd_s 0 {vddd}
-rvddd vddd_s vddd 0.2
-vrefp refp_s 0 0.85
-rrefp refp_s refp 0.5
-vrefn refn_s 0 0.35
-rrefn refn_s refn 0.5
-iibias 0 ibias 10u
-
-* clock, 50 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {vddd} 0 50p 50p {period/2-50p} {period})
-rclk clk_s clk 50
-
 * input tone, -3 dBFS differential through 50 ohm per side
 vinp inp_s 0 sin(0.6 {amp/2} {fin})
 rinp inp_s inp 50

@@ -64,15 +64,16 @@ def printed(output, name):
         raise BenchError(f"{name} = {found[-1]} is not a number") from None
 
 
-def transient(clocks):
+def transient(clocks, from_zero=False):
     """Control block of the loop deck: the run, then the vectors that the post script reads."""
-    stop = (loop_post.SETTLE + clocks) / loop_post.CLOCK + 5e-9
+    settle = 0 if from_zero else loop_post.SETTLE
+    stop = (settle + clocks) / loop_post.CLOCK + 5e-9
     saves = ["v(inp)", "v(inn)", "v(clk_s)", "v(vdd)", "v(vddd)", "v(refp)", "v(refn)", "v(ibias)"]
     saves += [f"v(dout{k})" for k in range(7)]
     saves += [f"v(xdut.{node})" for node in ("x1p", "x1n", "x2p", "x2n")]
     saves += ["i(vvdd)", "i(vvddd)", "i(vrefp)", "i(vrefn)", "i(vclk)"]
     lines = [".save " + " ".join(saves), ".options method=gear reltol=1e-3 klu rshunt=1e12", ".control",
-             f"tran 100p {stop:.6g}"]
+             f"tran 100p {stop:.6g}" + (" 0 100p uic" if from_zero else "")]
     lines += [f"let {name} = {expression}" for name, expression in PROBES.items()]
     columns = ["inp", "inn", "vddd"] + [f"dout{k}" for k in range(7)] + list(PROBES)
     lines += ["set wr_singlescale", "set wr_vecnames", "wrdata loop.dat " + " ".join(columns), ".endc"]
@@ -84,8 +85,10 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, required=True, help="input tone in Hz, moved to the nearest "
                         "coherent bin that is prime when --clocks is more than the loop bench's record")
     parser.add_argument("--clocks", type=int, default=loop_post.RECORD, help="clocks recorded after the settling")
+    parser.add_argument("--startup", action="store_true", help="start from all nodes at zero, supplies, "
+                        "reference and bias ramped over 1 us, clock running; --clocks counts from time zero")
     args = parser.parse_args(argv)
-    record = args.clocks != loop_post.RECORD
+    record = args.clocks != loop_post.RECORD and not args.startup
     tone = loop_post.coherent_tone(args.tone, args.clocks, prime=record)
     try:
         folder = Path(setting("SIGNOFF_DIR"))
@@ -98,10 +101,14 @@ def main(argv=None):
 
         text = deck(f"sokmod whole modulator, -3 dBFS at {tone / 1e6:.6g} MHz, {args.clocks} clocks",
                     {"fin": tone, "trimcode": code},
-                    [f"spice/{level}.spice" for level in LEVELS] + ["benches/trim_pins.inc", "benches/loop.inc"])
-        simulate(folder, "loop", text.replace("\n.end\n", "\n" + transient(args.clocks) + "\n.end\n"))
+                    [f"spice/{level}.spice" for level in LEVELS] + ["benches/trim_pins.inc", "benches/loop.inc",
+                     "benches/loop_startup.inc" if args.startup else "benches/loop_supplies.inc"])
+        control = transient(args.clocks, from_zero=args.startup)
+        simulate(folder, "loop", text.replace("\n.end\n", "\n" + control + "\n.end\n"))
         vectors = read_wrdata(folder / "loop.dat")
-        if record:
+        if args.startup:
+            result = loop_post.startup_figures(vectors, tone, args.clocks, folder / "loop.dat")
+        elif record:
             result = loop_post.record_figures(vectors, tone, args.clocks, folder / "loop.dat")
         else:
             result = loop_post.figures(vectors, tone, folder / "loop.dat")

@@ -42,9 +42,9 @@ def coherent_tone(tone, clocks, prime=False):
     return min(candidates, key=lambda k: (abs(k - target), k)) * CLOCK / clocks
 
 
-def figures(vectors, tone, path="waveforms", clocks=RECORD):
+def figures(vectors, tone, path="waveforms", clocks=RECORD, settle=SETTLE):
     period = 1 / CLOCK
-    start = SETTLE * period
+    start = settle * period
     stop = start + clocks * period
     cycles = tone * clocks * period
     if abs(cycles - round(cycles)) > 1e-6:
@@ -90,6 +90,32 @@ def record_figures(vectors, tone, clocks, path="waveforms"):
         result.update(spectrum.analyse(levels / FULL_SCALE, tone, CLOCK, BAND))
     except spectrum.SpectrumError as error:
         raise WaveformError(f"{path}: {error}") from None
+    return result
+
+
+def startup_figures(vectors, tone, clocks, path="waveforms", ramp=1e-6, tail=256, tolerance=0.01, window=16):
+    """Start-up of the whole loop from zero: when the power, averaged over windows of `window` clocks, and the
+    integrators settle, and the loop bench's figures over the last `tail` clocks."""
+    period = 1 / CLOCK
+    if clocks * period < ramp + 2 * tail * period:
+        raise WaveformError(f"{clocks} clocks leave too little after the {ramp * 1e6:g} us ramp")
+    supplies = [f"{kind}_{pin}" for pin in PINS for kind in ("v", "i")]
+    require(vectors, ["time", "x1p", "x1n", "x2p", "x2n"] + supplies, path)
+    time = vectors["time"]
+
+    delivered = sum(vectors[f"v_{pin}"] * vectors[f"i_{pin}"] for pin in PINS)
+    edges = np.arange(0, clocks + 1, window) * period
+    per_window = np.array([average(time, delivered, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    final = per_window[-(tail // window):].mean()
+    away = np.flatnonzero(np.abs(per_window - final) > tolerance * abs(final))
+    settle = edges[away[-1] + 1] if away.size else 0.0
+
+    swing = np.maximum(np.abs(vectors["x1p"] - vectors["x1n"]), np.abs(vectors["x2p"] - vectors["x2n"]))
+    over = time[swing > 0.4 * FULL_SCALE]
+
+    result = {f"final_{name}": value for name, value in figures(vectors, tone, path, tail, clocks - tail).items()}
+    result["power_settle_us"] = max(settle - ramp, 0.0) * 1e6
+    result["swing_settle_us"] = max((over[-1] if over.size else 0.0) - ramp, 0.0) * 1e6
     return result
 
 

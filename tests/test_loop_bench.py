@@ -58,3 +58,8 @@ def test_transient_block_runs_the_record_and_writes_every_probe():
     columns = lines[-2].split()
     assert columns[:2] == ["wrdata", "loop.dat"]
     assert {"i_clk", "v_clk", "dout6", "x2n"} <= set(columns)
+
+
+def test_startup_run_starts_from_zero_without_settling_clocks():
+    lines = loop_bench.transient(1024, from_zero=True).splitlines()
+    assert lines[3] == f"tran 100p {1024 / 128e6 + 5e-9:.6g} 0 100p uic"

@@ -161,3 +161,24 @@ def test_record_spectrum_of_a_square_wave():
                                              abs=0.05)
     assert result["h2_dbc"] < -100
     assert result["sndr_db"] < result["snr_db"]
+
+
+def test_startup_settling_of_power_and_swing():
+    record = 1024
+    vectors = synthetic(record=record - loop_post.SETTLE - 2)
+    time = vectors["time"]
+    # power settles as exp(-(t - 1 us) / 0.5 us) after the ramp: 1 % is reached 2.3 us after it
+    vectors["i_vdd"] = 1e-3 * (1 + np.where(time > 1e-6, np.exp(-(time - 1e-6) / 0.5e-6), 1.0))
+    vectors["v_vdd"] = np.full_like(time, 1.2)
+    wide = (time > 1.5e-6) & (time < 2.5e-6)
+    vectors["x2p"] = np.where(wide, 0.9, vectors["x2p"])
+    result = loop_post.startup_figures(vectors, 1e6, record)
+    window = 16 / loop_post.CLOCK * 1e6
+    assert result["power_settle_us"] == pytest.approx(0.5 * np.log(100), abs=window)
+    assert result["swing_settle_us"] == pytest.approx(1.5, abs=0.01)
+    assert result["final_power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_startup_needs_a_long_enough_run():
+    with pytest.raises(WaveformError, match="too little"):
+        loop_post.startup_figures(synthetic(), 1e6, 300)
