@@ -10,9 +10,11 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists sim test clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists
+.PHONY: all setup netlists layout sim test clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,8 +26,16 @@ build/netlist/%.spice: cells/%.sch | build/netlist $(HOME)/.xschem
 
 build/netlist/retime.spice: cells/retime_bit.sch cells/retime_bit.sym
 
-build/netlist $(HOME)/.xschem:
+build/netlist build/layout $(HOME)/.xschem:
 	mkdir -p $@
+
+layout: build/layout/dac_array.gds
+
+# magic exits 0 after a script error, so the GDS itself is checked
+build/layout/dac_array.gds: layout/dac_array.tcl layout/devices.tcl | build/layout
+	rm -f $@
+	DAC_ARRAY_GDS=$@ $(MAGIC) layout/dac_array.tcl </dev/null >build/layout/dac_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for dac_array (build/layout/dac_array.log)"; exit 1; }
 
 setup: build/setup.done
 
@@ -37,12 +47,13 @@ build/setup.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build && touch $@
 
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim signoff/sokmod.toml loop_1mhz --corner tt
 
-test: setup netlists
+test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(JOBS) signoff/sokmod.toml; status=$$?; \
+	status=0; for config in signoff/dac_array.toml signoff/sokmod.toml; do \
+	    signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
 
 clean:

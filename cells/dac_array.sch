@@ -112,17 +112,17 @@ C {lab_pin.sym} 20 1930 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 1900 0 0 {name=l56 lab=vdd}
 T {dummy, row end} 50 1880 0 0 0.2 0.2 {}
 T {common-mode sinks} 800 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSP l=6u w=80.64u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSP l=6u w=80.64u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l57 lab=ioutp}
 C {lab_pin.sym} 780 0 0 0 {name=l58 lab=ns}
 C {lab_pin.sym} 820 30 0 0 {name=l59 lab=ssp}
 C {lab_pin.sym} 820 0 0 0 {name=l60 lab=vss}
-T {3.5 I_u, 484 um2 for flicker, 0.2 V vdsat} 850 -20 0 0 0.2 0.2 {}
+T {3.5 I_u, 484 um2 for flicker, 0.2 V vdsat; 14 fingers so that MSP and MSN share a centroid} 850 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 90 0 0 {name=RSP w=1e-6 l=633e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 60 0 0 {name=l61 lab=ssp}
 C {lab_pin.sym} 800 120 0 0 {name=l62 lab=vss}
 T {4.39 kOhm rsil, 1.1 Rin: 0.27 V at every corner} 830 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MSN l=6u w=80.64u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MSN l=6u w=80.64u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l63 lab=ioutn}
 C {lab_pin.sym} 780 250 0 0 {name=l64 lab=ns}
 C {lab_pin.sym} 820 280 0 0 {name=l65 lab=ssn}
@@ -132,7 +132,7 @@ C {sg13g2_pr/rsil.sym} 800 340 0 0 {name=RSN w=1e-6 l=633e-6 model=rsil body=vss
 C {lab_pin.sym} 800 310 0 0 {name=l67 lab=ssn}
 C {lab_pin.sym} 800 370 0 0 {name=l68 lab=vss}
 T {as RSP} 830 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MSD l=6u w=23.04u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MSD l=6u w=23.04u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l69 lab=ns}
 C {lab_pin.sym} 780 500 0 0 {name=l70 lab=ns}
 C {lab_pin.sym} 820 530 0 0 {name=l71 lab=ssd}
@@ -142,10 +142,6 @@ C {sg13g2_pr/rsil.sym} 800 590 0 0 {name=RSD w=0.5e-6 l=1119e-6 model=rsil body=
 C {lab_pin.sym} 800 560 0 0 {name=l73 lab=ssd}
 C {lab_pin.sym} 800 620 0 0 {name=l74 lab=vss}
 T {3.5 RSP} 830 580 0 0 0.2 0.2 {}
-C {capa.sym} 800 750 0 0 {name=CNS value=20f m=1}
-C {lab_pin.sym} 800 720 0 0 {name=l75 lab=ns}
-C {lab_pin.sym} 800 780 0 0 {name=l76 lab=vss}
-T {wire estimate} 830 740 0 0 0.2 0.2 {}
 T {sink bias} 1600 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNC l=6u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l77 lab=pc}
