@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout sim test clean
+.PHONY: all setup netlists layout sim test dac-mismatch-corners clean
 
 all: netlists layout
 
@@ -49,6 +49,11 @@ build/setup.done: requirements.txt
 
 sim: setup netlists layout
 	signoff sim signoff/sokmod.toml loop_1mhz --corner tt
+
+# unit mismatch of the extracted array at the extremes; CI runs it at tt only
+dac-mismatch-corners: setup netlists layout
+	signoff sim -j 2 signoff/sokmod.toml dac_mismatch --corner slow_cold,fast_hot --samples 20 \
+	    --out build/signoff/dac_mismatch_corners
 
 test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
