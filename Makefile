@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout sim test dac-mismatch-corners clean
+.PHONY: all setup netlists layout picture sim test dac-mismatch-corners clean
 
 all: netlists layout
 
@@ -49,6 +49,11 @@ build/setup.done: requirements.txt
 
 sim: setup netlists layout
 	signoff sim signoff/sokmod.toml loop_1mhz --corner tt
+
+# the committed picture of the layout
+picture: build/layout/dac_array.gds
+	klayout -zz -rd gds=$< -rd png=doc/dac_array.png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
 
 # unit mismatch of the extracted array at the extremes; CI runs it at tt only
 dac-mismatch-corners: setup netlists layout
