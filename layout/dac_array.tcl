@@ -1,5 +1,5 @@
-# Draws dac_array on the kit's Magic technology and writes its GDS to the
-# file named by the environment variable DAC_ARRAY_GDS.
+# dac_array on the kit's Magic technology; the GDS goes to the file named
+# by DAC_ARRAY_GDS
 
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
@@ -44,8 +44,6 @@ set unit_reach [device_array p 0.0 0.0 $unit_w $unit_l 2 0.6 16.375 $unit_rows \
     $unit_devices $unit_tracks $drains pg vdd $unit_lines]
 lassign [dict get $unit_reach ring] ring_x1 ring_y1 ring_x2 ring_y2
 set unit_ring_top [expr {$ring_y2 + 0.25}]
-set unit_ring_bottom [expr {$ring_y1 - 0.25}]
-set unit_ring_right [expr {$ring_x2 + 0.25}]
 
 # unit source resistors: 10 segments of 123.1 um each, columns in the order
 # 0..7 7..0 repeated, so that every unit's centroid is the field's centre
@@ -66,11 +64,15 @@ set exits [dict create]
 foreach net $sources {
     dict set exits $net [dict get $unit_lines $net]
 }
-set exit_y [resistor_field $columns $field_y $unit_chains $exits [dict create vdd $unit_ring_top]]
+# the resistors' vdd ends drop onto a bar that a strap left of the array feeds
+set strap_vdd -3.0
+set bar_vdd [expr {$unit_ring_top + 1.2}]
+set exit_y [resistor_field $columns $field_y $unit_chains $exits [dict create vdd $bar_vdd]]
+rect metal2 [expr {$strap_vdd - 0.75}] [expr {$bar_vdd - 0.5}] [expr {[lindex $columns 7 0] + 0.2}] [expr {$bar_vdd + 0.5}]
 
 # channel lines: sources up to the field, drains and pg down to the ports;
 # every drain line runs to the same height so that all have one length
-set port_y -4.0
+set port_y -7.0
 set drain_top 0
 foreach net $drains {
     set drain_top [expr {max($drain_top, [lindex [dict get $unit_reach $net] 1])}]
@@ -96,12 +98,12 @@ set sink_devices [dict create p {ssp ioutp ns} n {ssn ioutn ns} d {ssd ns ns}]
 
 # right channel, shared by the sinks and the sink bias
 set right_lines [dict create]
-set x 188.3
+set x 191.3
 foreach net {ns ioutp ioutn ssp ssn ssd pc pd pg ng vdd vss} {
     dict set right_lines $net $x
     set x [expr {$x + 0.8}]
 }
-set sink_reach [device_array n 114.0 0.0 $sink_w $sink_l 1 0.6 7.76 $sink_rows \
+set sink_reach [device_array n 117.0 0.0 $sink_w $sink_l 1 0.6 7.76 $sink_rows \
     $sink_devices {vss ssp ioutp ns ioutn ssn ssd} {} ns vss $right_lines]
 lassign [dict get $sink_reach ring] sink_x1 sink_y1 sink_x2 sink_y2
 set sink_ring_top [expr {$sink_y2 + 0.25}]
@@ -114,9 +116,9 @@ set chains [dict create]
 set i 0
 foreach name $order {
     if {$name eq "d"} {
-        lappend columns [list [expr {115.0 + $i * 1.2}] 0.5 111.9]
+        lappend columns [list [expr {118.0 + $i * 1.2}] 0.5 111.9]
     } else {
-        lappend columns [list [expr {115.0 + $i * 1.2}] 1.0 105.5]
+        lappend columns [list [expr {118.0 + $i * 1.2}] 1.0 105.5]
     }
     dict lappend chains $name $i
     incr i
@@ -129,7 +131,10 @@ set exits [dict create]
 foreach net {ssp ssn ssd} {
     dict set exits $net [dict get $right_lines $net]
 }
-set exit_y [resistor_field $columns 37.0 $sink_chains $exits [dict create vss $sink_ring_top]]
+set strap_vss 113.5
+set bar_vss [expr {$sink_ring_top + 1.1}]
+set exit_y [resistor_field $columns 37.0 $sink_chains $exits [dict create vss $bar_vss]]
+rect metal2 [expr {$strap_vss - 0.75}] [expr {$bar_vss - 0.5}] [expr {[lindex $columns 6 0] + 0.2}] [expr {$bar_vss + 0.5}]
 foreach net {ssp ssn ssd} {
     vwire metal3 [dict get $right_lines $net] [lindex [dict get $sink_reach $net] 0] [dict get $exit_y $net]
 }
@@ -139,7 +144,7 @@ foreach net {ioutp ioutn} {
 
 # sink bias, stacked under the right channel: MNC, MNK, the MPD and MPM
 # mirror, and the start-up device MST
-set bias_right 186.4
+set bias_right 189.4
 set mnc [device_array n [expr {$bias_right - [mos_width 6.0 2]}] 40.0 4.0 6.0 2 0.6 6.0 \
     {{c}} [dict create c {vss pc ng}] {vss pc} {} ng none $right_lines]
 set mnk [device_array n [expr {$bias_right - [mos_width 10.0 4]}] 48.0 4.0 10.0 4 0.6 6.0 \
@@ -203,12 +208,26 @@ hwire metal2 [expr {$sink_x2 + 0.25}] $line_vss $y
 via via2 $line_vss $y
 vwire metal3 $line_vss $port_y [expr {[lindex [dict get $mnk ring] 1] - 0.25}]
 
-set bus_y -2.5
-stack13 $unit_ring_right $unit_ring_bottom
-vwire metal3 $unit_ring_right $unit_ring_bottom $bus_y
-via via3 $unit_ring_right $bus_y
-via via3 $line_vdd $bus_y
-hwire metal4 $unit_ring_right $line_vdd $bus_y 0.5
+# Supply straps: the unit resistors draw 8 I_u from vdd and the sink
+# resistors 7.5 I_u into vss, so each has a 1.5 um metal3 strap and a
+# metal4 bus to its line, and the rings tie to the straps.
+set bus_vdd -2.5
+set bus_vss -5.0
+foreach {strap bar bus line} [list $strap_vdd $bar_vdd $bus_vdd $line_vdd $strap_vss $bar_vss $bus_vss $line_vss] {
+    rect metal3 [expr {$strap - 0.75}] [expr {$bus - 0.75}] [expr {$strap + 0.75}] [expr {$bar + 0.5}]
+    via_block via2 [expr {$strap - 0.75}] [expr {$bar - 0.5}] [expr {$strap + 0.75}] [expr {$bar + 0.5}]
+    rect metal4 [expr {$strap - 0.75}] [expr {$bus - 0.75}] [expr {$line + 0.75}] [expr {$bus + 0.75}]
+    via_block via3 [expr {$strap - 0.75}] [expr {$bus - 0.75}] [expr {$strap + 0.75}] [expr {$bus + 0.75}]
+    via_block via3 [expr {$line - 0.15}] [expr {$bus - 0.75}] [expr {$line + 0.15}] [expr {$bus + 0.75}]
+}
+foreach {strap x1 y1 y2} [list $strap_vdd $ring_x1 $ring_y1 $ring_y2 $strap_vss $sink_x1 $sink_y1 $sink_y2] {
+    set x [expr {$x1 - 0.25}]
+    for {set y [expr {$y1 + 2.0}]} {$y < $y2} {set y [expr {$y + 8.0}]} {
+        via via1 $x $y
+        hwire metal2 $x $strap $y
+        via via2 $strap $y
+    }
+}
 
 # ports on the bottom edge
 foreach {net x} [list \

@@ -1,5 +1,6 @@
-# drawing procedures for the dac_array layout; every length is in microns
+# dac_array drawing procedures, lengths in microns
 
+# 5 nm grid
 proc on_grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
@@ -10,7 +11,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# smallest via, centred on a point; every wire overhangs it by 0.05
+# smallest via; every wire overhangs it by 0.05
 proc via {type x y} {
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -33,9 +34,9 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Multi-finger MOS strip: nf gates between nf+1 shared source and drain
-# stripes, gate contacts in one metal1 row on top. x0 is the left edge of
-# the diffusion, y0 the bottom of the channel. Returns the stripe centres.
+# MOS strip of nf fingers sharing their source and drain stripes, gate
+# contacts in one metal1 row on top; x0 is the diffusion's left edge, y0 the
+# channel's bottom. Returns the stripe centres.
 proc mos {type x0 y0 w l nf} {
     if {$type eq "p"} {
         set diffusion pdiff
@@ -75,7 +76,7 @@ proc mos_width {l nf} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
-# Straight tap stripe, 0.5 um of diffusion with one contact line and metal1.
+# straight tap stripe
 proc tap_stripe {type x1 y1 x2 y2} {
     if {$type eq "n"} {
         set diffusion nsd
@@ -96,7 +97,7 @@ proc tap_stripe {type x1 y1 x2 y2} {
     }
 }
 
-# Tap ring 0.5 um wide whose inner edge is the given box.
+# tap ring, inner edge on the box
 proc tap_ring {type x1 y1 x2 y2} {
     set xo1 [expr {$x1 - 0.5}]
     set yo1 [expr {$y1 - 0.5}]
@@ -110,8 +111,8 @@ proc tap_ring {type x1 y1 x2 y2} {
     rect metal1 [expr {$x2 + 0.1}] [expr {$yo1 + 0.1}] [expr {$xo2 - 0.1}] [expr {$yo2 - 0.1}]
 }
 
-# Vertical rsil segment centred on x, body from y0 to y0 + l, one contact
-# row in each head. Returns the y of the bottom and top head contacts.
+# Vertical rsil segment centred on x, body from y0 to y0 + l. Returns the y
+# of its bottom and top head contacts.
 proc rsil_segment {x y0 w l} {
     set half [expr {$w / 2.0}]
     set y1 [expr {$y0 + $l}]
@@ -268,8 +269,7 @@ proc device_array {type x0 y0 w l nf gap row_pitch pattern devices tracks trimme
     return $reach
 }
 
-# Tap bar across a ring, centred on y, its diffusion and metal1 merged with
-# the ring's sides.
+# tap bar across a ring
 proc tap_bar {type x1 x2 y} {
     if {$type eq "n"} {
         set diffusion nsd
@@ -289,7 +289,8 @@ proc tap_bar {type x1 x2 y} {
 #   chains    {start_net end_net column_indices} with an even count of columns,
 #             so that both ends of a chain are bottom heads
 #   exits     net -> x of a metal3 line: a metal2 run below the field to it
-#   drops     net -> y: a metal1 stub from the head straight down to y
+#   drops     net -> y: a metal1 stub from the head straight down to a
+#             metal2 bar at y
 # Returns net -> y of the exit run, for each net in exits.
 proc resistor_field {columns y0 chains exits drops} {
     set heads {}
@@ -357,13 +358,20 @@ proc resistor_field {columns y0 chains exits drops} {
     foreach terminal $terminals {
         lassign $terminal net index
         if {[dict exists $drops $net]} {
-            vwire metal1 [lindex $columns $index 0] [lindex $heads $index 0] [dict get $drops $net]
+            set x [lindex $columns $index 0]
+            vwire metal1 $x [lindex $heads $index 0] [dict get $drops $net]
+            via via1 $x [dict get $drops $net]
         }
     }
     return $result
 }
 
-# metal1 to metal3 at a point, with a metal2 pad large enough for its area rule
+# via array, 0.05 inside the overlap of two wires
+proc via_block {type x1 y1 x2 y2} {
+    rect $type [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# metal1 to metal3, with a metal2 pad of legal area
 proc stack13 {x y} {
     via via1 $x $y
     rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
