@@ -28,7 +28,7 @@ T {dummy, row end} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 140 0 0 {name=RU0 w=0.8e-6 l=1231e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 110 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 0 170 0 0 {name=l6 lab=s0}
-T {10.6 kOhm rsil, 2.66 Rin: 0.19 V drop at every corner halves the unit noise} 30 130 0 0 0.2 0.2 {}
+T {10.6 kOhm rsil, 2.66 Rin: 0.19 V drop at every corner halves the unit noise; drawn as ten 123.1 um segments} 30 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MU0 l=4u w=115u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l7 lab=s0}
 C {lab_pin.sym} -20 240 0 0 {name=l8 lab=pg}
@@ -121,7 +121,7 @@ T {3.5 I_u, 484 um2 for flicker, 0.2 V vdsat; 14 fingers so that MSP and MSN sha
 C {sg13g2_pr/rsil.sym} 800 90 0 0 {name=RSP w=1e-6 l=633e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 60 0 0 {name=l61 lab=ssp}
 C {lab_pin.sym} 800 120 0 0 {name=l62 lab=vss}
-T {4.39 kOhm rsil, 1.1 Rin: 0.27 V at every corner} 830 80 0 0 0.2 0.2 {}
+T {4.39 kOhm rsil, 1.1 Rin: 0.27 V at every corner; drawn as six 105.5 um segments} 830 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MSN l=6u w=80.64u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l63 lab=ioutn}
 C {lab_pin.sym} 780 250 0 0 {name=l64 lab=ns}
@@ -141,7 +141,7 @@ T {sink over 3.5, same fingers} 850 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 590 0 0 {name=RSD w=0.5e-6 l=1119e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 560 0 0 {name=l73 lab=ssd}
 C {lab_pin.sym} 800 620 0 0 {name=l74 lab=vss}
-T {3.5 RSP} 830 580 0 0 0.2 0.2 {}
+T {3.5 RSP; drawn as ten 111.9 um segments} 830 580 0 0 0.2 0.2 {}
 T {sink bias} 1600 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNC l=6u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l77 lab=pc}
