@@ -39,9 +39,9 @@ build/layout/dac_array.gds: layout/dac_array.tcl layout/devices.tcl | build/layo
 
 setup: build/setup.done
 
-# ngspice, xschem and signoff come with the machine, not from a registry
+# ngspice, xschem, magic and signoff come with the machine, not from a registry
 build/setup.done: requirements.txt
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is needed and not on PATH"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
