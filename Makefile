@@ -10,11 +10,12 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 .DELETE_ON_ERROR:
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 
-.PHONY: all setup netlists sim test record startup-loop clean
+.PHONY: all setup netlists layout picture sim test record startup-loop dac-mismatch-corners clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -26,33 +27,52 @@ build/netlist/%.spice: cells/%.sch | build/netlist $(HOME)/.xschem
 
 build/netlist/retime.spice: cells/retime_bit.sch cells/retime_bit.sym
 
-build/netlist $(HOME)/.xschem:
+build/netlist build/layout $(HOME)/.xschem:
 	mkdir -p $@
+
+layout: build/layout/dac_array.gds
+
+# magic exits 0 after a script error, so the GDS itself is checked
+build/layout/dac_array.gds: layout/dac_array.tcl layout/devices.tcl | build/layout
+	rm -f $@
+	DAC_ARRAY_GDS=$@ $(MAGIC) layout/dac_array.tcl </dev/null >build/layout/dac_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for dac_array (build/layout/dac_array.log)"; exit 1; }
 
 setup: build/setup.done
 
-# ngspice, xschem and signoff come with the machine, not from a registry
+# ngspice, xschem, magic and signoff come with the machine, not from a registry
 build/setup.done: requirements.txt
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is needed and not on PATH"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build && touch $@
 
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim signoff/sokmod.toml loop_1mhz --corner tt
 
 # 2048 clocks of the whole modulator, about two hours on one core
-record: setup netlists
+record: setup netlists layout
 	signoff sim signoff/sokmod.toml record_1mhz --corner $(CORNER)
 
 # the whole modulator from zero with the clock running, 8 us
-startup-loop: setup netlists
+startup-loop: setup netlists layout
 	signoff sim signoff/sokmod.toml startup_loop --corner $(CORNER)
 
-test: setup netlists
+# the committed picture of the layout
+picture: build/layout/dac_array.gds
+	klayout -zz -rd gds=$< -rd png=doc/dac_array.png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
+
+# unit mismatch of the extracted array at the extremes; CI runs it at tt only
+dac-mismatch-corners: setup netlists layout
+	signoff sim -j 2 signoff/sokmod.toml dac_mismatch --corner slow_cold,fast_hot --samples 20 \
+	    --out build/signoff/dac_mismatch_corners
+
+test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(JOBS) signoff/sokmod.toml; status=$$?; \
+	status=0; for config in signoff/dac_array.toml signoff/sokmod.toml; do \
+	    signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
 
 clean:
