@@ -12,7 +12,8 @@ xint1 inp inn vg1p vg1n x1p x1n trim0 trim1 trim2 vcm ibo1 vdd 0 integrator1
 * the summer's integrator inputs are held, so only the k0 step reaches it
 xsum inp inn x2p x2n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6
 + k0n0 k0n1 k0n2 k0n3 k0n4 k0n5 k0n6 sp sn 0 summer
-xpre sp sn prep pren ibq vdd 0 qpre
+* the preamplifier's output common mode follows vcm, (refp + refn) / 2, as it follows the ladder midpoint
+xpre sp sn prep pren vcm ibq vdd 0 qpre
 
 * ammeters at the virtual grounds
 vmeterp dacp vg1p 0
