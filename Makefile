@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists sim test clean
+.PHONY: all setup netlists sim test offset-corners clean
 
 all: netlists
 
@@ -44,6 +44,13 @@ test: setup netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run -j $(JOBS) signoff/sokmod.toml; status=$$?; \
 	echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
+
+# comparator offset draws at the two extremes; CI runs them at the typical corner only
+offset-corners: setup netlists
+	for corner in slow_cold fast_hot; do \
+	    signoff sim -j 2 signoff/sokmod.toml comp_offset --corner $$corner --samples 20 \
+	        --out build/offset_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

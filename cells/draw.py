@@ -368,10 +368,11 @@ def comparator_sheet():
 
 
 # loop coefficients for the DAC edge at VG1 (0.551 T, eld bench, tt) plus the front-end delay D
-# from the summing node to the latch inputs (summer bench, tt); w1 = 0.75, w2 = 1, b2 = -0.1
+# from the summing node to the latch inputs (summer bench, tt); w1 = 0.75, w2 = 1, b2 = -0.1;
+# the ladder is scaled for the preamplifier gain averaged over the three corners (2.94, 2.88, 2.94)
 TAU = 0.551
 DELAY = 0.210
-QPRE_GAIN = 2.94
+QPRE_GAIN = 2.92
 
 
 def coefficients(tau=TAU + DELAY, w1=0.75, w2=1.0, b2=-0.1):
