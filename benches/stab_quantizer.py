@@ -105,7 +105,7 @@ def ac_deck(open_text):
     control = """
 .options rshunt=1e12
 .control
-ac dec 50 1e5 3e10
+ac dec 100 1e5 3e10
 * common-mode loop at pc
 let tv = -v(ycvc)/v(xcvc)
 let iv = i(vicic)
@@ -122,9 +122,7 @@ let ti = iv/(1 - iv)
 let tfc = (tv*ti - 1)/(tv + ti + 2)
 foreach loop tcm tdm tfc
   let m = mag($loop)
-  let p = 180 - abs(180/pi*ph($loop))
   meas ac ugf_$loop when m=1 fall=last
-  meas ac pm_$loop find p at=ugf_$loop
   meas ac a0_$loop find m at=1e5
 end
 let a0db_cm = 20*log10(a0_tcm)
@@ -133,12 +131,6 @@ let a0db_fc = 20*log10(a0_tfc)
 let ugf_cm_mhz = ugf_tcm/1e6
 let ugf_dm_mhz = ugf_tdm/1e6
 let ugf_fc_mhz = ugf_tfc/1e6
-let pm_cm = pm_tcm
-let pm_dm = pm_tdm
-let pm_fc = pm_tfc
-echo "pm_cm_deg = $&pm_cm"
-echo "pm_follower_dm_deg = $&pm_dm"
-echo "pm_follower_cm_deg = $&pm_fc"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "ugf_follower_dm_mhz = $&ugf_dm_mhz"
 echo "ugf_follower_cm_mhz = $&ugf_fc_mhz"
@@ -202,13 +194,24 @@ def encirclements(real, imag):
     return round(2 * turn / (2 * math.pi))
 
 
+def margin(real, imag):
+    """Smallest phase margin over every crossing of |T| = 1, in degrees."""
+    loop = [complex(a, b) for a, b in zip(real, imag)]
+    worst = math.inf
+    for lo, hi in zip(loop, loop[1:]):
+        if (abs(lo) - 1) * (abs(hi) - 1) <= 0:
+            at = lo if abs(abs(lo) - 1) < abs(abs(hi) - 1) else hi
+            worst = min(worst, 180 - abs(math.degrees(math.atan2(at.imag, at.real))))
+    return worst
+
+
 def main():
     try:
         folder = Path(setting("SIGNOFF_DIR"))
         open_text = open_preamplifier(setting("SIGNOFF_NETLIST"))
         loop = simulate(folder, "loops", deck("* quantizer loop gains", {}, []).replace(".end\n", ac_deck(open_text) + "\n.end\n"))
         kick = simulate(folder, "kick", deck("* opened loops", {}, []).replace(".end\n", step_deck(open_text) + "\n.end\n"))
-        margins = {name: printed(loop, name) for name in ("pm_cm_deg", "pm_follower_dm_deg", "pm_follower_cm_deg")}
+        margins = {}
         for name in ("ugf_cm_mhz", "ugf_follower_dm_mhz", "ugf_follower_cm_mhz",
                      "a0_cm_db", "a0_follower_dm_db", "a0_follower_cm_db"):
             print(f"{name} = {printed(loop, name):.4g}")
@@ -217,6 +220,7 @@ def main():
         turns = {}
         for loop, tag in (("cm", "cm"), ("follower_dm", "dm"), ("follower_cm", "fc")):
             turns[loop] = encirclements(list(data[f"{tag}_re"]), list(data[f"{tag}_im"]))
+            margins[f"pm_{loop}_deg"] = margin(list(data[f"{tag}_re"]), list(data[f"{tag}_im"]))
     except (BenchError, WaveformError) as error:
         print(f"stab_quantizer: {error}", file=sys.stderr)
         return 1

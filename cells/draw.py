@@ -42,6 +42,11 @@ def pmos(*args, **kw):
     return mos("pmos", *args, **kw)
 
 
+def cmim(name, p, m, side_um, note, row="bottom"):
+    return dict(kind="cmim", name=name, nets={"p": p, "m": m},
+                attrs=f"model=cap_cmim w={side_um}e-6 l={side_um}e-6 m=1 spiceprefix=X", note=note, row=row)
+
+
 def rppd(name, p, m, w, l, note, body="vss", row="bottom"):
     return dict(kind="rppd", name=name, nets={"p": p, "m": m},
                 attrs=f"w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1",
@@ -296,6 +301,7 @@ def qpre_sheet():
         pmos("Mcp", "dp", "vc", "fp", "vdd", "40u", "0.5u", 2, "fold cascode, 40 uA"),
         nmos("Mkp", "dp", "ib", "vss", "vss", "32u", "2u", 4, "40 uA fold sink"),
         nmos("M3p", "xp", "dp", "vss", "vss", "46u", "0.3u", 8, "shunt: follower current less the degeneration current"),
+        cmim("Cdp", "dp", "vss", 16.3, "400 fF: follower loop 55 degrees with the parasitic poles at f and x"),
         rppd("Rs", "xp", "xn", "2e-6", f"{rseg(2.0, 1340)}e-6", "R_S 1.34 kOhm: 5 LSB steers 45 % of the shunt current"),
         nmos("M5p", "qp", "dp", "vss", "vss", "138u", "0.3u", 24, "3x copy of the shunt current to the output"),
         nmos("Mqp", "outp", "vq", "qp", "vss", "120u", "0.5u", 16, "cascode: mirror drain held near x at every corner"),
@@ -305,6 +311,7 @@ def qpre_sheet():
         rppd("Rvn", "vdd", "outn", "2e-6", f"{rseg(2.0, 1185)}e-6", "to vdd, n side", row="top"),
         nmos("Mqn", "outn", "vq", "qn", "vss", "120u", "0.5u", 16, "cascode, n side"),
         nmos("M5n", "qn", "dn", "vss", "vss", "138u", "0.3u", 24, "3x copy, n side"),
+        cmim("Cdn", "dn", "vss", 16.3, "400 fF, n side"),
         nmos("M3n", "xn", "dn", "vss", "vss", "46u", "0.3u", 8, "shunt, n side"),
         nmos("Mkn", "dn", "ib", "vss", "vss", "32u", "2u", 4, "fold sink, n side"),
         pmos("Mcn", "dn", "vc", "fn", "vdd", "40u", "0.5u", 2, "fold cascode, n side"),
@@ -315,6 +322,7 @@ def qpre_sheet():
         nmos("Mct", "tc", "ib", "vss", "vss", "16u", "2u", 2, "20 uA cmfb tail"),
         pmos("Mcd", "pcd", "pcd", "vdd", "vdd", "8u", "0.5u", 1, "cmfb load diode"),
         pmos("Mce", "pc", "pcd", "vdd", "vdd", "8u", "0.5u", 1, "mirror: pc falls when ctr rises"),
+        cmim("Cpc", "vdd", "pc", 44.7, "3 pF: common-mode loop well under the follower loops", row="top"),
     )
     return sh.render("qpre: flipped follower with folded shunt, 3x cascoded mirror into rppd loads, cmfb to the ladder midpoint")
 
