@@ -49,15 +49,15 @@ xq inp inn x1p x1n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6 k0n0 k0n1 k0n2 k0n
 .option method=gear reltol=1e-4
 
 .control
-* loop coefficients as drawn (cells/draw.py): b3 2.1296, c1 3.0147, c2 1.3333, k0 1.4311;
+* loop coefficients as drawn (cells/draw.py): b3 2.2133, c1 3.0667, c2 1.3333, k0 1.5200;
 * one LSB is 0.25 (2 / 7) / b3 either side at the b3 input
 set period = 7.8125e-9
-set b3 = 2.1296
-set k0 = 1.4311
-set vhi1 = 0.633541
-set vlo1 = 0.566459
-set vhi5 = 0.767704
-set vlo5 = 0.432296
+set b3 = 2.2133
+set k0 = 1.5200
+set vhi1 = 0.632272
+set vlo1 = 0.567728
+set vhi5 = 0.761360
+set vlo5 = 0.438640
 
 * b3 alone at full scale
 alter vinp dc = 0.85

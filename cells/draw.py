@@ -379,7 +379,7 @@ def comparator_sheet():
 # from the summing node to the latch inputs (summer bench, tt); w1 = 0.75, w2 = 1, b2 = -0.1;
 # the ladder is scaled for the preamplifier gain averaged over the three corners (2.94, 2.88, 2.94)
 TAU = 0.551
-DELAY = 0.210
+DELAY = 0.249
 QPRE_GAIN = 2.92
 
 

@@ -21,24 +21,24 @@ C {opin.sym} 600 585 0 0 {name=p14 lab=r6n}
 C {opin.sym} 600 95 0 0 {name=p15 lab=r7p}
 C {opin.sym} 600 675 0 0 {name=p16 lab=r7n}
 C {iopin.sym} -200 840 0 0 {name=p17 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=Rp1 w=2e-6 l=49.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=Rp1 w=2e-6 l=51.965e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 590 0 0 {name=Rp2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rp3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 410 0 0 {name=Rp4 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=Rp5 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 230 0 0 {name=Rp6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=Rp7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=Rp8 w=2e-6 l=49.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {end segments, 49.88 um} 20 700 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=Rp8 w=2e-6 l=51.965e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {end segments, 51.965 um} 20 700 0 0 0.18 0.18 {}
 T {tap segments, 7.469 um: one step is G LSB / 2} 20 360 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 300 720 0 0 {name=Rn1 w=2e-6 l=49.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 720 0 0 {name=Rn1 w=2e-6 l=51.965e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 630 0 0 {name=Rn2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 540 0 0 {name=Rn3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=Rn4 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 360 0 0 {name=Rn5 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 270 0 0 {name=Rn6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 180 0 0 {name=Rn7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 300 90 0 0 {name=Rn8 w=2e-6 l=49.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 90 0 0 {name=Rn8 w=2e-6 l=51.965e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 710 0 760 {lab=refn}
 N 0 650 0 620 {lab=r1p}
 N 0 560 0 530 {lab=r2p}

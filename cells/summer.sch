@@ -27,106 +27,106 @@ C {ipin.sym} -80 1560 0 0 {name=p20 lab=k0n6}
 C {opin.sym} 1000 1640 0 0 {name=p21 lab=sp}
 C {opin.sym} 1000 1680 0 0 {name=p22 lab=sn}
 C {iopin.sym} -80 1760 0 0 {name=p23 lab=vss}
-C {sg13g2_pr/rppd.sym} 30 0 3 0 {name=Rb3p1 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 0 3 0 {name=Rb3p2 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 0 3 0 {name=Rb3p3 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 0 3 0 {name=Rb3p4 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {b3 = 2.130: 4.70 kOhm per side} 10 -36 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 80 3 0 {name=Rc1p1 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 80 3 0 {name=Rc1p2 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 80 3 0 {name=Rc1p3 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 80 3 0 {name=Rc1p4 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {c1 = 3.015: 3.32 kOhm} 10 44 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 0 3 0 {name=Rb3p1 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 0 3 0 {name=Rb3p2 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 0 3 0 {name=Rb3p3 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 0 3 0 {name=Rb3p4 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {b3 = 2.213: 4.52 kOhm per side} 10 -36 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 80 3 0 {name=Rc1p1 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 80 3 0 {name=Rc1p2 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 80 3 0 {name=Rc1p3 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 80 3 0 {name=Rc1p4 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {c1 = 3.067: 3.26 kOhm} 10 44 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 30 160 3 0 {name=Rc2p1 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 190 160 3 0 {name=Rc2p2 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 350 160 3 0 {name=Rc2p3 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 510 160 3 0 {name=Rc2p4 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {c2 = 1.333: 7.50 kOhm} 10 124 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 240 3 0 {name=Rk0b0p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 240 3 0 {name=Rk0b0p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 240 3 0 {name=Rk0b0p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 240 3 0 {name=Rk0b0p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 204 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 320 3 0 {name=Rk0b1p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 320 3 0 {name=Rk0b1p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 320 3 0 {name=Rk0b1p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 320 3 0 {name=Rk0b1p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 284 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 400 3 0 {name=Rk0b2p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 400 3 0 {name=Rk0b2p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 400 3 0 {name=Rk0b2p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 400 3 0 {name=Rk0b2p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 364 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 480 3 0 {name=Rk0b3p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 480 3 0 {name=Rk0b3p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 480 3 0 {name=Rk0b3p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 480 3 0 {name=Rk0b3p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 444 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 560 3 0 {name=Rk0b4p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 560 3 0 {name=Rk0b4p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 560 3 0 {name=Rk0b4p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 560 3 0 {name=Rk0b4p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 524 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 640 3 0 {name=Rk0b5p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 640 3 0 {name=Rk0b5p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 640 3 0 {name=Rk0b5p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 640 3 0 {name=Rk0b5p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 604 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 720 3 0 {name=Rk0b6p1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 720 3 0 {name=Rk0b6p2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 720 3 0 {name=Rk0b6p3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 720 3 0 {name=Rk0b6p4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 684 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 840 3 0 {name=Rb3n1 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 840 3 0 {name=Rb3n2 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 840 3 0 {name=Rb3n3 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 840 3 0 {name=Rb3n4 w=1.0e-6 l=4.297e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {b3 = 2.130: 4.70 kOhm per side} 10 804 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 920 3 0 {name=Rc1n1 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 920 3 0 {name=Rc1n2 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 920 3 0 {name=Rc1n3 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 920 3 0 {name=Rc1n4 w=1.0e-6 l=2.955e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {c1 = 3.015: 3.32 kOhm} 10 884 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 240 3 0 {name=Rk0b0p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 240 3 0 {name=Rk0b0p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 240 3 0 {name=Rk0b0p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 240 3 0 {name=Rk0b0p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 204 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 320 3 0 {name=Rk0b1p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 320 3 0 {name=Rk0b1p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 320 3 0 {name=Rk0b1p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 320 3 0 {name=Rk0b1p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 284 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 400 3 0 {name=Rk0b2p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 400 3 0 {name=Rk0b2p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 400 3 0 {name=Rk0b2p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 400 3 0 {name=Rk0b2p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 364 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 480 3 0 {name=Rk0b3p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 480 3 0 {name=Rk0b3p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 480 3 0 {name=Rk0b3p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 480 3 0 {name=Rk0b3p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 444 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 560 3 0 {name=Rk0b4p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 560 3 0 {name=Rk0b4p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 560 3 0 {name=Rk0b4p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 560 3 0 {name=Rk0b4p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 524 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 640 3 0 {name=Rk0b5p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 640 3 0 {name=Rk0b5p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 640 3 0 {name=Rk0b5p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 640 3 0 {name=Rk0b5p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 604 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 720 3 0 {name=Rk0b6p1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 720 3 0 {name=Rk0b6p2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 720 3 0 {name=Rk0b6p3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 720 3 0 {name=Rk0b6p4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 684 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 840 3 0 {name=Rb3n1 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 840 3 0 {name=Rb3n2 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 840 3 0 {name=Rb3n3 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 840 3 0 {name=Rb3n4 w=1.0e-6 l=4.124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {b3 = 2.213: 4.52 kOhm per side} 10 804 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 920 3 0 {name=Rc1n1 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 920 3 0 {name=Rc1n2 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 920 3 0 {name=Rc1n3 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 920 3 0 {name=Rc1n4 w=1.0e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {c1 = 3.067: 3.26 kOhm} 10 884 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 30 1000 3 0 {name=Rc2n1 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 190 1000 3 0 {name=Rc2n2 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 350 1000 3 0 {name=Rc2n3 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 510 1000 3 0 {name=Rc2n4 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {c2 = 1.333: 7.50 kOhm} 10 964 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1080 3 0 {name=Rk0b0n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1080 3 0 {name=Rk0b0n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1080 3 0 {name=Rk0b0n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1080 3 0 {name=Rk0b0n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1044 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1160 3 0 {name=Rk0b1n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1160 3 0 {name=Rk0b1n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1160 3 0 {name=Rk0b1n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1160 3 0 {name=Rk0b1n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1124 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1240 3 0 {name=Rk0b2n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1240 3 0 {name=Rk0b2n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1240 3 0 {name=Rk0b2n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1240 3 0 {name=Rk0b2n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1204 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1320 3 0 {name=Rk0b3n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1320 3 0 {name=Rk0b3n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1320 3 0 {name=Rk0b3n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1320 3 0 {name=Rk0b3n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1284 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1400 3 0 {name=Rk0b4n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1400 3 0 {name=Rk0b4n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1400 3 0 {name=Rk0b4n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1400 3 0 {name=Rk0b4n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1364 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1480 3 0 {name=Rk0b5n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1480 3 0 {name=Rk0b5n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1480 3 0 {name=Rk0b5n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1480 3 0 {name=Rk0b5n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1444 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 30 1560 3 0 {name=Rk0b6n1 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 190 1560 3 0 {name=Rk0b6n2 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 350 1560 3 0 {name=Rk0b6n3 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 510 1560 3 0 {name=Rk0b6n4 w=0.5e-6 l=23.806e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {k0 = 1.431: seven arms of 48.9 kOhm, 0.5 um wide for low capacitance} 10 1524 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1080 3 0 {name=Rk0b0n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1080 3 0 {name=Rk0b0n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1080 3 0 {name=Rk0b0n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1080 3 0 {name=Rk0b0n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1044 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1160 3 0 {name=Rk0b1n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1160 3 0 {name=Rk0b1n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1160 3 0 {name=Rk0b1n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1160 3 0 {name=Rk0b1n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1124 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1240 3 0 {name=Rk0b2n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1240 3 0 {name=Rk0b2n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1240 3 0 {name=Rk0b2n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1240 3 0 {name=Rk0b2n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1204 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1320 3 0 {name=Rk0b3n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1320 3 0 {name=Rk0b3n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1320 3 0 {name=Rk0b3n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1320 3 0 {name=Rk0b3n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1284 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1400 3 0 {name=Rk0b4n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1400 3 0 {name=Rk0b4n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1400 3 0 {name=Rk0b4n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1400 3 0 {name=Rk0b4n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1364 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1480 3 0 {name=Rk0b5n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1480 3 0 {name=Rk0b5n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1480 3 0 {name=Rk0b5n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1480 3 0 {name=Rk0b5n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1444 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 30 1560 3 0 {name=Rk0b6n1 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 190 1560 3 0 {name=Rk0b6n2 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 1560 3 0 {name=Rk0b6n3 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 1560 3 0 {name=Rk0b6n4 w=0.5e-6 l=22.397e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k0 = 1.520: seven arms of 46.1 kOhm, 0.5 um wide for low capacitance} 10 1524 0 0 0.16 0.16 {}
 N -80 0 0 0 {lab=inp}
 N 60 0 160 0 {lab=b3p_1}
 N 220 0 320 0 {lab=b3p_2}
