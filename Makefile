@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 
-.PHONY: all setup netlists layout picture sim test record startup-loop dac-mismatch-corners clean
+.PHONY: all setup netlists layout picture sim test record startup-loop dac-mismatch-corners offset-corners clean
 
 all: netlists layout
 
@@ -74,6 +74,13 @@ test: setup netlists layout
 	status=0; for config in signoff/dac_array.toml signoff/sokmod.toml; do \
 	    signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
+
+# comparator offset draws at the two extremes; CI runs them at the typical corner only
+offset-corners: setup netlists
+	for corner in slow_cold fast_hot; do \
+	    signoff sim -j 2 signoff/sokmod.toml comp_offset --corner $$corner --samples 20 \
+	        --out build/offset_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build spec
