@@ -1,11 +1,11 @@
 * comparator offsets: the ladder's taps and seven comparators under mismatch, offsets by bisection, in LSB at the summing node
 
 * seven comparators, each driven as in the quantizer: its signal pair through the preamplifier's
-* 745 ohm output resistance and its reference pair from its own tap; the bisection moves the signal
+* 660 ohm output resistance and its reference pair from its own tap; the bisection moves the signal
 * pair's differential input dk around the tap and reads the latch two clocks later
 .param period = 7.8125n
-.param g = 2.92
-.param lsb = 17.564m
+.param g = 2.544
+.param lsb = 18.509m
 .param d0 = 0
 .param d1 = 0
 .param d2 = 0
@@ -39,20 +39,20 @@ vs5p s5p 0 {0.6 + (2 * g * lsb + d5) / 2}
 vs5n s5n 0 {0.6 - (2 * g * lsb + d5) / 2}
 vs6p s6p 0 {0.6 + (3 * g * lsb + d6) / 2}
 vs6n s6n 0 {0.6 - (3 * g * lsb + d6) / 2}
-rs0p s0p i0p 745
-rs0n s0n i0n 745
-rs1p s1p i1p 745
-rs1n s1n i1n 745
-rs2p s2p i2p 745
-rs2n s2n i2n 745
-rs3p s3p i3p 745
-rs3n s3n i3n 745
-rs4p s4p i4p 745
-rs4n s4n i4n 745
-rs5p s5p i5p 745
-rs5n s5n i5n 745
-rs6p s6p i6p 745
-rs6n s6n i6n 745
+rs0p s0p i0p 660
+rs0n s0n i0n 660
+rs1p s1p i1p 660
+rs1n s1n i1n 660
+rs2p s2p i2p 660
+rs2n s2n i2n 660
+rs3p s3p i3p 660
+rs3n s3n i3n 660
+rs4p s4p i4p 660
+rs4n s4n i4n 660
+rs5p s5p i5p 660
+rs5n s5n i5n 660
+rs6p s6p i6p 660
+rs6n s6n i6n 660
 
 vclk sclk 0 pulse(0 {vddd} 2n 50p 50p {period / 2 - 50p} {period})
 rclk sclk clk 50
@@ -73,13 +73,13 @@ cw3 i6n 0 40f
 .control
 * ladder taps against their nominal places, G LSB apart, at the stage input in volts
 op
-let t0 = v(r1p) - v(r1n) + 3 * 2.92 * 17.564e-3
-let t1 = v(r2p) - v(r2n) + 2 * 2.92 * 17.564e-3
-let t2 = v(r3p) - v(r3n) + 2.92 * 17.564e-3
+let t0 = v(r1p) - v(r1n) + 3 * 2.544 * 18.509e-3
+let t1 = v(r2p) - v(r2n) + 2 * 2.544 * 18.509e-3
+let t2 = v(r3p) - v(r3n) + 2.544 * 18.509e-3
 let t3 = v(r4p) - v(r4n)
-let t4 = v(r5p) - v(r5n) - 2.92 * 17.564e-3
-let t5 = v(r6p) - v(r6n) - 2 * 2.92 * 17.564e-3
-let t6 = v(r7p) - v(r7n) - 3 * 2.92 * 17.564e-3
+let t4 = v(r5p) - v(r5n) - 2.544 * 18.509e-3
+let t5 = v(r6p) - v(r6n) - 2 * 2.544 * 18.509e-3
+let t6 = v(r7p) - v(r7n) - 3 * 2.544 * 18.509e-3
 set tap0 = "$&t0"
 set tap1 = "$&t1"
 set tap2 = "$&t2"
@@ -174,33 +174,33 @@ end
 
 * switch point of each comparator against its nominal tap, ladder error included,
 * in LSB at the summing node through the preamplifier's gain
-let off = ($lo0 + $hi0) / 2 / (2.92 * 17.564e-3)
+let off = ($lo0 + $hi0) / 2 / (2.544 * 18.509e-3)
 echo "off0_lsb = $&off"
-let off = ($lo1 + $hi1) / 2 / (2.92 * 17.564e-3)
+let off = ($lo1 + $hi1) / 2 / (2.544 * 18.509e-3)
 echo "off1_lsb = $&off"
-let off = ($lo2 + $hi2) / 2 / (2.92 * 17.564e-3)
+let off = ($lo2 + $hi2) / 2 / (2.544 * 18.509e-3)
 echo "off2_lsb = $&off"
-let off = ($lo3 + $hi3) / 2 / (2.92 * 17.564e-3)
+let off = ($lo3 + $hi3) / 2 / (2.544 * 18.509e-3)
 echo "off3_lsb = $&off"
-let off = ($lo4 + $hi4) / 2 / (2.92 * 17.564e-3)
+let off = ($lo4 + $hi4) / 2 / (2.544 * 18.509e-3)
 echo "off4_lsb = $&off"
-let off = ($lo5 + $hi5) / 2 / (2.92 * 17.564e-3)
+let off = ($lo5 + $hi5) / 2 / (2.544 * 18.509e-3)
 echo "off5_lsb = $&off"
-let off = ($lo6 + $hi6) / 2 / (2.92 * 17.564e-3)
+let off = ($lo6 + $hi6) / 2 / (2.544 * 18.509e-3)
 echo "off6_lsb = $&off"
-let tapk = $tap0 / (2.92 * 17.564e-3)
+let tapk = $tap0 / (2.544 * 18.509e-3)
 echo "tap0_err_lsb = $&tapk"
-let tapk = $tap1 / (2.92 * 17.564e-3)
+let tapk = $tap1 / (2.544 * 18.509e-3)
 echo "tap1_err_lsb = $&tapk"
-let tapk = $tap2 / (2.92 * 17.564e-3)
+let tapk = $tap2 / (2.544 * 18.509e-3)
 echo "tap2_err_lsb = $&tapk"
-let tapk = $tap3 / (2.92 * 17.564e-3)
+let tapk = $tap3 / (2.544 * 18.509e-3)
 echo "tap3_err_lsb = $&tapk"
-let tapk = $tap4 / (2.92 * 17.564e-3)
+let tapk = $tap4 / (2.544 * 18.509e-3)
 echo "tap4_err_lsb = $&tapk"
-let tapk = $tap5 / (2.92 * 17.564e-3)
+let tapk = $tap5 / (2.544 * 18.509e-3)
 echo "tap5_err_lsb = $&tapk"
-let tapk = $tap6 / (2.92 * 17.564e-3)
+let tapk = $tap6 / (2.544 * 18.509e-3)
 echo "tap6_err_lsb = $&tapk"
 .endc
 .end

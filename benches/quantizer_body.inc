@@ -1,8 +1,8 @@
 * quantizer bench body: thresholds from a clocked ramp, decision delay and power
 * the deck that includes this sets cm, the summing node's common mode, and nramp, the ramp's clocks
 .param period = 7.8125n
-.param gainin = 3.6747
-.param lsb = 17.564m
+.param gainin = 3.7487
+.param lsb = 18.509m
 
 * summing node: three clocks at -5 LSB, a ramp to +5 LSB over nramp clocks, two clocks at +5 LSB,
 * then +0.25, -0.25 and +0.25 LSB for two clocks each to time the decision; the steps come 0.55 T
@@ -65,7 +65,7 @@ xq inp inn x1p x1n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6 k0n0 k0n1 k0n2 k0n
 .control
 save nramp q0 q1 q2 q3 q4 q5 q6 clk sclk vdd vddd xq.sp xq.sn vvdd#branch vvddd#branch vrefp#branch vrefn#branch vclk#branch
 let period = 7.8125e-9
-let lsb_mv = 17.564
+let lsb_mv = 18.509
 op
 let nramp = v(nramp)
 set nramp = "$&nramp"
@@ -82,7 +82,7 @@ set td1 = "$&td1"
 set td2 = "$&td2"
 tran 10p $tstop 0 50p
 let period = 7.8125e-9
-let lsb_mv = 17.564
+let lsb_mv = 18.509
 let nramp = $nramp
 let tr0 = $tr0
 let tr1 = $tr1

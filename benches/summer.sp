@@ -49,15 +49,15 @@ xq inp inn x1p x1n x2p x2n k0p0 k0p1 k0p2 k0p3 k0p4 k0p5 k0p6 k0n0 k0n1 k0n2 k0n
 .option method=gear reltol=1e-4
 
 .control
-* loop coefficients as drawn (cells/draw.py): b3 2.2133, c1 3.0667, c2 1.3333, k0 1.5200;
+* loop coefficients as drawn: b3 2.0589, c1 2.9700, c2 1.3333, k0 1.3559;
 * one LSB is 0.25 (2 / 7) / b3 either side at the b3 input
 set period = 7.8125e-9
-set b3 = 2.2133
-set k0 = 1.5200
-set vhi1 = 0.632272
-set vlo1 = 0.567728
-set vhi5 = 0.761360
-set vlo5 = 0.438640
+set b3 = 2.0589
+set k0 = 1.3559
+set vhi1 = 0.634693
+set vlo1 = 0.565307
+set vhi5 = 0.773465
+set vlo5 = 0.426535
 
 * b3 alone at full scale
 alter vinp dc = 0.85
@@ -118,8 +118,8 @@ echo "lsb_err_pct = $&lsb_err_pct"
 let ocm_mv = $ocm * 1000
 echo "qpre_cm_err_mv = $&ocm_mv"
 
-* drawn ratio 2 M (R_v || R_L) / R_S of the preamplifier: mirror M = 3, rppd of 1185, 1986 and 1340 ohm
-let ratio = 6 * (1185 * 1986 / (1185 + 1986)) / 1340
+* drawn ratio 2 M (R_v || R_L) / R_S of the preamplifier: mirror M = 3, rppd of 1185, 1485 and 1340 ohm
+let ratio = 6 * (1185 * 1485 / (1185 + 1485)) / 1340
 let gain_ratio_err_pct = abs(gain / ratio - 1) * 100
 echo "qpre_gain_ratio_err_pct = $&gain_ratio_err_pct"
 
