@@ -247,3 +247,102 @@ line, and an amplifier with a 0.3 uA tail cannot hold it. The master
 amplifier's tail is back at 5 uA with its loads at 8/8 um (crossover 1.2 to
 1.5 MHz, 60 to 62 degrees, stab_dac_bias), and the DAC's part of the noise
 rises to 17.6 to 21.1 nV/rtHz (total 23.0 to 26.7, noise bench).
+
+Preamplifier follower in an isolated well
+-----------------------------------------
+
+The revised preamplifier's follower was first an NMOS in the kit's isolated
+p-well with its body tied to its source, which held the gain within 2 to 3.5 %
+of the resistor ratio. The operating point then converged to states that
+cannot exist at some corners: the source node at -0.6 to -5.6 V and a negative
+supply current. A lone current source into a resistor with the isolated well
+on the node settled at -5.6 V, and a DC sweep stopped on the well's diode at
+slow_cold. The follower now has its body at vss. Body effect puts the gain at
+0.88 of the resistor ratio, which tracks within 2.1 % over the corners, and the
+ladder is scaled for the mean gain (summer bench).
+
+Preamplifier mirror across corners
+----------------------------------
+
+With the shunt drain at 0.2 to 0.35 V and the output at 0.6 V, the
+preamplifier's output mirror ratio spread by 5 % over the corners (3.36, 3.56
+and 3.21 at L = 1 um), and a PMOS output source of 5 to 10 kOhm loaded the
+745 Ohm load. A cascode biased from a copy of the follower brings the ratio
+within 1 %. The output current now flows in rppd to vdd, and the
+common-mode loop sets the follower current.
+
+Follower loop margin
+--------------------
+
+The follower loop first crossed near 375 MHz, above the fold node's pole,
+with 25 % overshoot and 38 degrees of margin. 400 fF on the shunt gates gives
+55 degrees, and the common-mode loop through the follower sources then needed
+3 pF on its gate line. The stability bench first read the last unity crossing
+and reported 106 degrees where the worst crossing had 10. It now takes the
+worst crossing of every loop.
+
+Comparator memory from the SR latch
+-----------------------------------
+
+With the first revised comparator every clocked threshold sat 0.15 LSB high
+and the decision came a clock late. The NAND SR latch loaded the StrongARM's
+output nodes with a capacitance that depended on its own state, so each
+decision favoured the previous one: a single comparator with ideal inputs gave
+q = 1 from -8 to +8 mV except at +4 mV. Inverters ahead of a NOR SR latch
+removed it (thresholds within 0.06 LSB, quantizer bench).
+
+DAC array via enclosure
+-----------------------
+
+The first vias of the array were drawn 0.3 um square on 0.3 um wires. The
+kit's rules need metal beyond a via by 0.005 um on every side and 0.045 um in
+one direction, so every via failed DRC. Vias are now the 0.2 um minimum with
+0.05 um of overhang.
+
+DAC array drain capacitance
+---------------------------
+
+With every drain track running the full row and drains beside drains, u0 had
+80.9 fF against about 103 fF on u1 to u6, from side coupling to the
+neighbouring tracks. Alternating source and drain tracks left u0 at 69.6 fF
+against 72.5 fF, because its neighbour was a shorter vdd shield. Each unit's
+source and drain tracks are now paired, with the shield beside the master's
+drain, and u0 to u6 extract at 72.2 to 73.1 fF.
+
+DAC sinks with an odd finger count
+----------------------------------
+
+The common-mode sinks had 21 fingers each, which cannot share a centroid. They
+now have 14 fingers (the sink diode 4) at the same width and length.
+
+DAC array supply drop
+---------------------
+
+The unit resistors first drew eight unit currents through the 0.3 um metal1
+of the n-tap ring, about 75 Ohm and 11 mV by hand, enough to take the
+slow_cold headroom under 50 mV. A capacitance-only extraction cannot show
+this. The resistor fields now drop onto metal2 bars fed by 1.5 um metal3
+straps and metal4 buses.
+
+DAC array headroom bench
+------------------------
+
+The first array bench biased the array through dac_bias and dac_switch, and
+the analog configuration judged the row on the schematics of those cells,
+which have no layout. A fixed 50 mV for the switch drop read 38.9 mV at
+slow_cold where the real drop is 30 mV. The bench now drives each unit through
+a copy of its switch (58.9 mV at slow_cold). The models configuration's
+dac_headroom bench probed devices inside the array by schematic name, which
+the extraction renumbers, so it now measures replicas whose terminals copy the
+array's nodes.
+
+Excess noise of the first loop
+------------------------------
+
+A 2048-clock record of the first circuit gave 53.3 dB SNDR at tt with noise
+that rose about 16 dB a decade. Three causes were found (doc/records.rst): the
+quantizer's stretched outer thresholds, a memory of the last decision in each
+comparator (0.15 LSB either way), and inter-symbol interference in the DAC of
+0.3 % of a unit per transition, from a switch drive in which one switch of a
+pair moves an inverter delay after the other. The first two are fixed in the
+revised quantizer, the third in the switch drive.
