@@ -4,234 +4,303 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -320 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -290 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 -260 0 0 {name=p3 lab=outp}
-C {opin.sym} -400 -230 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 -200 0 0 {name=p5 lab=vcm}
-C {ipin.sym} -400 -170 0 0 {name=p6 lab=ib}
-C {iopin.sym} -400 -140 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -110 0 0 {name=p8 lab=vss}
-T {bias} 0 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=ib}
-C {lab_pin.sym} -20 -200 0 1 {name=l2 lab=ib}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
-T {diode for ib, 5 uA/um at L = 1 um} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -200 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -230 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} 340 -200 0 1 {name=l6 lab=ib}
-C {lab_pin.sym} 380 -170 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 380 -200 0 0 {name=l8 lab=vss}
-T {12x ib, same L as the diode} 400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -200 0 0 {name=M3 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -230 0 0 {name=l9 lab=na}
-C {lab_pin.sym} 700 -200 0 1 {name=l10 lab=ib}
-C {lab_pin.sym} 740 -170 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 740 -200 0 0 {name=l12 lab=vss}
-T {6x ib, folding current} 760 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=M4 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 0 {name=l13 lab=nb}
-C {lab_pin.sym} 1060 -200 0 1 {name=l14 lab=ib}
-C {lab_pin.sym} 1100 -170 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1100 -200 0 0 {name=l16 lab=vss}
-T {6x ib, folding current} 1120 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -200 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -230 0 0 {name=l17 lab=ctail}
-C {lab_pin.sym} 1420 -200 0 1 {name=l18 lab=ib}
-C {lab_pin.sym} 1460 -170 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1460 -200 0 0 {name=l20 lab=vss}
-T {5x ib for the cm amplifier} 1480 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 0 {name=l21 lab=vbp}
-C {lab_pin.sym} 1780 -200 0 1 {name=l22 lab=ib}
-C {lab_pin.sym} 1820 -170 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1820 -200 0 0 {name=l24 lab=vss}
-T {1x ib into the pmos bias diodes} 1840 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l25 lab=vbpc}
-C {lab_pin.sym} -20 60 0 1 {name=l26 lab=ib}
-C {lab_pin.sym} 20 90 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 60 0 0 {name=l28 lab=vss}
-T {1x ib into the pmos bias diodes} 40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 60 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 90 0 0 {name=l29 lab=vbp}
-C {lab_pin.sym} 340 60 0 1 {name=l30 lab=vbp}
-C {lab_pin.sym} 380 30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 380 60 0 0 {name=l32 lab=vdd}
-T {sets vbp at the density of the loads} 400 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 60 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 90 0 0 {name=l33 lab=vbpc}
-C {lab_pin.sym} 700 60 0 1 {name=l34 lab=vbpc}
-C {lab_pin.sym} 740 30 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 740 60 0 0 {name=l36 lab=vdd}
-T {w/l = 1/2: fold node about 0.3 V under vdd} 760 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 60 0 0 {name=M10 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 90 0 0 {name=l37 lab=vbnc}
-C {lab_pin.sym} 1060 60 0 1 {name=l38 lab=vbp}
-C {lab_pin.sym} 1100 30 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1100 60 0 0 {name=l40 lab=vdd}
-T {1x ib copy for vbnc} 1120 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 60 0 0 {name=M11 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 30 0 0 {name=l41 lab=vbnc}
-C {lab_pin.sym} 1420 60 0 1 {name=l42 lab=vbnc}
-C {lab_pin.sym} 1460 90 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1460 60 0 0 {name=l44 lab=vss}
-T {w/l = 1/2: keeps the sinks out of triode} 1480 0 0 0 0.2 0.2 {}
-T {input pair and folded cascode} 0 210 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M12 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l45 lab=fa}
-C {lab_pin.sym} -20 320 0 1 {name=l46 lab=inp}
-C {lab_pin.sym} 20 350 0 0 {name=l47 lab=tail}
-C {lab_pin.sym} 20 320 0 0 {name=l48 lab=vss}
-T {24 um2, long L: low vth at 0.6 V} 40 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 320 0 0 {name=M13 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 290 0 0 {name=l49 lab=fb}
-C {lab_pin.sym} 340 320 0 1 {name=l50 lab=inn}
-C {lab_pin.sym} 380 350 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 380 320 0 0 {name=l52 lab=vss}
-T {24 um2, long L: low vth at 0.6 V} 400 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=M14 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 350 0 0 {name=l53 lab=fa}
-C {lab_pin.sym} 700 320 0 1 {name=l54 lab=vbp}
-C {lab_pin.sym} 740 290 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 740 320 0 0 {name=l56 lab=vdd}
-T {fixed share of the fold current} 760 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 320 0 0 {name=M15 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 350 0 0 {name=l57 lab=fb}
-C {lab_pin.sym} 1060 320 0 1 {name=l58 lab=vbp}
-C {lab_pin.sym} 1100 290 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1100 320 0 0 {name=l60 lab=vdd}
-T {fixed share of the fold current} 1120 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 320 0 0 {name=M28 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 350 0 0 {name=l61 lab=fa}
-C {lab_pin.sym} 1420 320 0 1 {name=l62 lab=cmfb}
-C {lab_pin.sym} 1460 290 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1460 320 0 0 {name=l64 lab=vdd}
-T {cm share, range covers ss and ff} 1480 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 0 {name=M29 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 350 0 0 {name=l65 lab=fb}
-C {lab_pin.sym} 1780 320 0 1 {name=l66 lab=cmfb}
-C {lab_pin.sym} 1820 290 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 1820 320 0 0 {name=l68 lab=vdd}
-T {cm share, range covers ss and ff} 1840 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=M16 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 0 {name=l69 lab=o1a}
-C {lab_pin.sym} -20 580 0 1 {name=l70 lab=vbpc}
-C {lab_pin.sym} 20 550 0 0 {name=l71 lab=fa}
-C {lab_pin.sym} 20 580 0 0 {name=l72 lab=vdd}
-T {60 uA cascode, same density as opamp1} 40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 580 0 0 {name=M17 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 610 0 0 {name=l73 lab=o1b}
-C {lab_pin.sym} 340 580 0 1 {name=l74 lab=vbpc}
-C {lab_pin.sym} 380 550 0 0 {name=l75 lab=fb}
-C {lab_pin.sym} 380 580 0 0 {name=l76 lab=vdd}
-T {60 uA cascode, same density as opamp1} 400 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 580 0 0 {name=M18 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 550 0 0 {name=l77 lab=o1a}
-C {lab_pin.sym} 700 580 0 1 {name=l78 lab=vbnc}
-C {lab_pin.sym} 740 610 0 0 {name=l79 lab=na}
-C {lab_pin.sym} 740 580 0 0 {name=l80 lab=vss}
-T {wide cascode: headroom at 1.08 V} 760 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 580 0 0 {name=M19 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 550 0 0 {name=l81 lab=o1b}
-C {lab_pin.sym} 1060 580 0 1 {name=l82 lab=vbnc}
-C {lab_pin.sym} 1100 610 0 0 {name=l83 lab=nb}
-C {lab_pin.sym} 1100 580 0 0 {name=l84 lab=vss}
-T {wide cascode: headroom at 1.08 V} 1120 520 0 0 0.2 0.2 {}
-T {output stage and compensation} 0 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M20 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l85 lab=outp}
-C {lab_pin.sym} -20 840 0 1 {name=l86 lab=o1a}
-C {lab_pin.sym} 20 870 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 20 840 0 0 {name=l88 lab=vss}
-T {short L for gm into the 7.5 kohm load} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 840 0 0 {name=M21 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 810 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 340 840 0 1 {name=l90 lab=o1b}
-C {lab_pin.sym} 380 870 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 380 840 0 0 {name=l92 lab=vss}
-T {short L for gm into the 7.5 kohm load} 400 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 840 0 0 {name=M22 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 870 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 700 840 0 1 {name=l94 lab=vbp}
-C {lab_pin.sym} 740 810 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 740 840 0 0 {name=l96 lab=vdd}
-T {vbp copy, 150 uA per side} 760 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 840 0 0 {name=M23 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l97 lab=outn}
-C {lab_pin.sym} 1060 840 0 1 {name=l98 lab=vbp}
-C {lab_pin.sym} 1100 810 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 1100 840 0 0 {name=l100 lab=vdd}
-T {vbp copy, 150 uA per side} 1120 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 840 0 0 {name=R1 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 810 0 0 {name=l101 lab=o1a}
-C {lab_pin.sym} 1440 870 0 0 {name=l102 lab=za}
-T {2.4 kohm: lhp zero near the output pole} 1480 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 840 0 0 {name=R2 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 810 0 0 {name=l103 lab=o1b}
-C {lab_pin.sym} 1800 870 0 0 {name=l104 lab=zb}
-T {2.4 kohm: lhp zero near the output pole} 1840 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=l105 lab=za}
-C {lab_pin.sym} 0 1130 0 0 {name=l106 lab=outp}
-T {0.30 pF: pm above 60 deg at every corner} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1100 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 1070 0 0 {name=l107 lab=zb}
-C {lab_pin.sym} 360 1130 0 0 {name=l108 lab=outn}
-T {0.30 pF: pm above 60 deg at every corner} 400 1040 0 0 0.2 0.2 {}
-T {common-mode feedback} 0 1250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=R3 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1330 0 0 {name=l109 lab=outp}
-C {lab_pin.sym} 0 1390 0 0 {name=l110 lab=cm}
-T {40 kohm sense, light against the load} 40 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 1360 0 0 {name=R4 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 1330 0 0 {name=l111 lab=outn}
-C {lab_pin.sym} 360 1390 0 0 {name=l112 lab=cm}
-T {40 kohm sense, light against the load} 400 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1360 0 0 {name=C3 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 1330 0 0 {name=l113 lab=cm}
-C {lab_pin.sym} 720 1390 0 0 {name=l114 lab=outp}
-T {bypasses the sense above the cm ugf} 760 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 1360 0 0 {name=C4 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 1330 0 0 {name=l115 lab=cm}
-C {lab_pin.sym} 1080 1390 0 0 {name=l116 lab=outn}
-T {bypasses the sense above the cm ugf} 1120 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1360 0 0 {name=M24 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1330 0 0 {name=l117 lab=cmfb}
-C {lab_pin.sym} 1420 1360 0 1 {name=l118 lab=cm}
-C {lab_pin.sym} 1460 1390 0 0 {name=l119 lab=ctail}
-C {lab_pin.sym} 1460 1360 0 0 {name=l120 lab=vss}
-T {narrow pair: lower cm loop gain} 1480 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1360 0 0 {name=M25 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1330 0 0 {name=l121 lab=cmr}
-C {lab_pin.sym} 1780 1360 0 1 {name=l122 lab=vcm}
-C {lab_pin.sym} 1820 1390 0 0 {name=l123 lab=ctail}
-C {lab_pin.sym} 1820 1360 0 0 {name=l124 lab=vss}
-T {narrow pair: lower cm loop gain} 1840 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=M26 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 0 {name=l125 lab=cmfb}
-C {lab_pin.sym} -20 1620 0 1 {name=l126 lab=cmfb}
-C {lab_pin.sym} 20 1590 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 20 1620 0 0 {name=l128 lab=vdd}
-T {1:2 into the cm share} 40 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1620 0 0 {name=M27 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1650 0 0 {name=l129 lab=cmr}
-C {lab_pin.sym} 340 1620 0 1 {name=l130 lab=cmr}
-C {lab_pin.sym} 380 1590 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 380 1620 0 0 {name=l132 lab=vdd}
-T {1:2 into the cm share} 400 1560 0 0 0.2 0.2 {}
-T {bias decoupling} 0 1770 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1880 0 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1850 0 0 {name=l133 lab=vbp}
-C {lab_pin.sym} 0 1910 0 0 {name=l134 lab=vdd}
-T {holds vbp against output coupling} 40 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1880 0 0 {name=C6 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 1850 0 0 {name=l135 lab=vbpc}
-C {lab_pin.sym} 360 1910 0 0 {name=l136 lab=vdd}
-T {holds the cascode gate in common mode} 400 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1880 0 0 {name=C7 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 1850 0 0 {name=l137 lab=vbnc}
-C {lab_pin.sym} 720 1910 0 0 {name=l138 lab=vss}
-T {holds the cascode gate in common mode} 760 1820 0 0 0.2 0.2 {}
+N -1760 -480 1460 -480 {lab=vdd}
+N -1760 480 1460 480 {lab=vss}
+N -1640 380 -1640 410 {lab=vss}
+N -1640 410 -1640 480 {lab=vss}
+N -1760 300 -1680 300 {lab=ib}
+N -1680 300 -1640 300 {lab=ib}
+N -1640 300 -1640 350 {lab=ib}
+N -1680 380 -1680 300 {lab=ib}
+N -1520 -380 -1520 -410 {lab=vdd}
+N -1520 -410 -1520 -480 {lab=vdd}
+N -1520 380 -1520 410 {lab=vss}
+N -1520 410 -1520 480 {lab=vss}
+N -1520 -350 -1520 -300 {lab=vbp}
+N -1520 -300 -1520 -240 {lab=vbp}
+N -1520 -240 -1520 -100 {lab=vbp}
+N -1520 -100 -1520 350 {lab=vbp}
+N -1560 -380 -1560 -300 {lab=vbp}
+N -1560 -300 -1520 -300 {lab=vbp}
+N -1460 -420 -1460 -480 {lab=vdd}
+N -1460 -360 -1460 -240 {lab=vbp}
+N -1460 -240 -1520 -240 {lab=vbp}
+N -1340 -450 -1340 -480 {lab=vdd}
+N -1340 -390 -1340 -330 {lab=vbr}
+N -1340 -300 -1320 -300 {lab=vdd}
+N -1340 380 -1340 410 {lab=vss}
+N -1340 410 -1340 480 {lab=vss}
+N -1340 -270 -1340 -220 {lab=vbpc}
+N -1340 -220 -1340 -160 {lab=vbpc}
+N -1340 -160 -1340 -60 {lab=vbpc}
+N -1340 -60 -1340 350 {lab=vbpc}
+N -1380 -300 -1380 -220 {lab=vbpc}
+N -1380 -220 -1340 -220 {lab=vbpc}
+N -1260 -450 -1260 -480 {lab=vdd}
+N -1260 -390 -1260 -160 {lab=vbpc}
+N -1260 -160 -1340 -160 {lab=vbpc}
+N -1180 -380 -1180 -410 {lab=vdd}
+N -1180 -410 -1180 -480 {lab=vdd}
+N -1180 280 -1160 280 {lab=vss}
+N -1180 380 -1180 410 {lab=vss}
+N -1180 410 -1180 480 {lab=vss}
+N -1180 -350 -1180 -300 {lab=vbf}
+N -1180 -300 -1180 -120 {lab=vbf}
+N -1180 -120 -1180 0 {lab=vbf}
+N -1180 0 -1180 250 {lab=vbf}
+N -1220 -380 -1220 -300 {lab=vbf}
+N -1220 -300 -1180 -300 {lab=vbf}
+N -1180 310 -1180 350 {lab=nf}
+N -1120 -450 -1120 -480 {lab=vdd}
+N -1120 -390 -1120 -120 {lab=vbf}
+N -1120 -120 -1180 -120 {lab=vbf}
+N -980 200 -960 200 {lab=vss}
+N -860 200 -840 200 {lab=vss}
+N -1100 200 -1020 200 {lab=inp}
+N -920 380 -920 410 {lab=vss}
+N -920 410 -920 480 {lab=vss}
+N -980 230 -980 290 {lab=tail}
+N -980 290 -920 290 {lab=tail}
+N -920 290 -860 290 {lab=tail}
+N -860 290 -860 230 {lab=tail}
+N -920 290 -920 350 {lab=tail}
+N -760 -380 -760 -410 {lab=vdd}
+N -760 -410 -760 -480 {lab=vdd}
+N -640 -380 -640 -410 {lab=vdd}
+N -640 -410 -640 -480 {lab=vdd}
+N -700 -160 -680 -160 {lab=vdd}
+N -700 380 -700 410 {lab=vss}
+N -700 410 -700 480 {lab=vss}
+N -760 -350 -760 -300 {lab=fp}
+N -640 -350 -640 -300 {lab=fp}
+N -980 -300 -760 -300 {lab=fp}
+N -760 -300 -700 -300 {lab=fp}
+N -700 -300 -640 -300 {lab=fp}
+N -980 170 -980 -300 {lab=fp}
+N -700 -190 -700 -300 {lab=fp}
+N -700 -130 -700 0 {lab=gp}
+N -700 0 -700 350 {lab=gp}
+N -500 -380 -500 -410 {lab=vdd}
+N -500 -410 -500 -480 {lab=vdd}
+N -380 -380 -380 -410 {lab=vdd}
+N -380 -410 -380 -480 {lab=vdd}
+N -440 -160 -420 -160 {lab=vdd}
+N -440 380 -440 410 {lab=vss}
+N -440 410 -440 480 {lab=vss}
+N -500 -350 -500 -250 {lab=fn}
+N -380 -350 -380 -250 {lab=fn}
+N -860 -250 -500 -250 {lab=fn}
+N -500 -250 -440 -250 {lab=fn}
+N -440 -250 -380 -250 {lab=fn}
+N -860 170 -860 -250 {lab=fn}
+N -440 -190 -440 -250 {lab=fn}
+N -440 -130 -440 60 {lab=gn}
+N -440 60 -440 350 {lab=gn}
+N -160 -380 -160 -410 {lab=vdd}
+N -160 -410 -160 -480 {lab=vdd}
+N -160 380 -160 410 {lab=vss}
+N -160 410 -160 480 {lab=vss}
+N -700 0 -280 0 {lab=gp}
+N -280 0 -220 0 {lab=gp}
+N -220 0 -220 380 {lab=gp}
+N -220 380 -200 380 {lab=gp}
+N -280 90 -280 0 {lab=gp}
+N -280 150 -280 190 {lab=zp}
+N -280 250 -280 300 {lab=outp}
+N -280 300 -160 300 {lab=outp}
+N -160 -350 -160 -20 {lab=outp}
+N -160 -20 -160 300 {lab=outp}
+N -160 300 -160 350 {lab=outp}
+N 100 -380 100 -410 {lab=vdd}
+N 100 -410 100 -480 {lab=vdd}
+N 100 380 100 410 {lab=vss}
+N 100 410 100 480 {lab=vss}
+N -440 60 -20 60 {lab=gn}
+N -20 60 40 60 {lab=gn}
+N 40 60 40 380 {lab=gn}
+N 40 380 60 380 {lab=gn}
+N -20 130 -20 60 {lab=gn}
+N -20 190 -20 230 {lab=zn}
+N -20 290 -20 340 {lab=outn}
+N -20 340 100 340 {lab=outn}
+N 100 -350 100 60 {lab=outn}
+N 100 60 100 340 {lab=outn}
+N 100 340 100 350 {lab=outn}
+N -160 -20 380 -20 {lab=outp}
+N 380 -20 460 -20 {lab=outp}
+N 460 -20 560 -20 {lab=outp}
+N 100 60 380 60 {lab=outn}
+N 380 60 460 60 {lab=outn}
+N 460 60 560 60 {lab=outn}
+N 380 -70 380 -20 {lab=outp}
+N 460 -70 460 -20 {lab=outp}
+N 380 150 380 60 {lab=outn}
+N 460 150 460 60 {lab=outn}
+N 380 -130 380 -180 {lab=cm}
+N 380 -180 460 -180 {lab=cm}
+N 460 -180 460 -130 {lab=cm}
+N 380 210 380 260 {lab=cm}
+N 380 260 460 260 {lab=cm}
+N 460 260 460 210 {lab=cm}
+N 460 -180 640 -180 {lab=cm}
+N 640 -180 640 200 {lab=cm}
+N 640 200 640 260 {lab=cm}
+N 640 260 460 260 {lab=cm}
+N 780 200 800 200 {lab=vss}
+N 980 200 960 200 {lab=vss}
+N 640 200 740 200 {lab=cm}
+N 880 380 880 410 {lab=vss}
+N 880 410 880 480 {lab=vss}
+N 780 230 780 290 {lab=ctail}
+N 780 290 880 290 {lab=ctail}
+N 880 290 980 290 {lab=ctail}
+N 980 290 980 230 {lab=ctail}
+N 880 290 880 350 {lab=ctail}
+N 780 -380 780 -410 {lab=vdd}
+N 780 -410 780 -480 {lab=vdd}
+N 980 -380 980 -410 {lab=vdd}
+N 980 -410 980 -480 {lab=vdd}
+N 780 -350 780 -300 {lab=cmfb}
+N 780 -300 780 -240 {lab=cmfb}
+N 780 -240 780 170 {lab=cmfb}
+N 740 -380 740 -300 {lab=cmfb}
+N 740 -300 780 -300 {lab=cmfb}
+N 780 -240 700 -240 {lab=cmfb}
+N 980 -350 980 -300 {lab=cmr}
+N 980 -300 980 170 {lab=cmr}
+N 1020 -380 1020 -300 {lab=cmr}
+N 1020 -300 980 -300 {lab=cmr}
+C {ipin.sym} -1100 200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -1100 100 0 0 {name=p2 lab=inn}
+C {opin.sym} 560 -20 0 0 {name=p3 lab=outp}
+C {opin.sym} 560 60 0 0 {name=p4 lab=outn}
+C {ipin.sym} -1760 20 0 0 {name=p5 lab=vcm}
+C {ipin.sym} -1760 300 0 0 {name=p6 lab=ib}
+C {iopin.sym} -1760 -480 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -1760 480 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1660 380 0 0 {name=M21 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -380 0 0 {name=M23 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1540 380 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1560 380 0 0 {name=l9 sig_type=std_logic lab=ib}
+C {sg13g2_pr/cap_cmim.sym} -1460 -390 2 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} -1520 -100 0 1 {name=l10 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} -1340 -420 0 0 {name=R5 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -300 0 0 {name=M25 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} -1340 -390 0 0 {name=l11 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} -1320 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 380 0 0 {name=M24 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1380 380 0 0 {name=l13 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -1340 -60 0 0 {name=l14 sig_type=std_logic lab=vbpc}
+C {sg13g2_pr/cap_cmim.sym} -1260 -420 2 0 {name=C6 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -380 0 0 {name=M28 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 280 0 0 {name=M27 l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1160 280 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1220 280 0 0 {name=l16 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 380 0 0 {name=M26 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1220 380 0 0 {name=l17 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -1180 0 0 0 {name=l18 sig_type=std_logic lab=vbf}
+C {lab_wire.sym} -1180 350 0 0 {name=l19 sig_type=std_logic lab=nf}
+C {sg13g2_pr/cap_cmim.sym} -1120 -420 2 0 {name=C7 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 200 0 0 {name=M1 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -880 200 0 0 {name=M2 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -960 200 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -840 200 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -900 200 0 0 {name=l22 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -940 380 0 0 {name=M3 l=2u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -960 380 0 0 {name=l23 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -920 290 0 0 {name=l24 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} -780 -380 0 0 {name=M4 l=2u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -800 -380 0 0 {name=l25 sig_type=std_logic lab=vbf}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -380 0 0 {name=M6 l=1u w=35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -380 0 0 {name=l26 sig_type=std_logic lab=cmfb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 -160 0 0 {name=M8 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -160 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -740 -160 0 0 {name=l28 sig_type=std_logic lab=vbpc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 380 0 0 {name=M10 l=2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -740 380 0 0 {name=l29 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -760 -300 0 0 {name=l30 sig_type=std_logic lab=fp}
+C {lab_wire.sym} -700 0 0 0 {name=l31 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -380 0 0 {name=M5 l=2u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -540 -380 0 0 {name=l32 sig_type=std_logic lab=vbf}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -380 0 0 {name=M7 l=1u w=35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 -380 0 0 {name=l33 sig_type=std_logic lab=cmfb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 -160 0 0 {name=M9 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 -160 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -160 0 0 {name=l35 sig_type=std_logic lab=vbpc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 380 0 0 {name=M11 l=2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 380 0 0 {name=l36 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -500 -250 0 0 {name=l37 sig_type=std_logic lab=fn}
+C {lab_wire.sym} -440 60 0 0 {name=l38 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -380 0 0 {name=M14 l=0.5u w=82.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -200 -380 0 0 {name=l39 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 380 0 0 {name=M12 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -280 120 0 0 {name=R1 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -280 220 0 0 {name=C1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_wire.sym} -280 150 0 0 {name=l40 sig_type=std_logic lab=zp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -380 0 0 {name=M15 l=0.5u w=82.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 -380 0 0 {name=l41 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=M13 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -20 160 0 0 {name=R2 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -20 260 0 0 {name=C2 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_wire.sym} -20 190 0 0 {name=l42 sig_type=std_logic lab=zn}
+C {sg13g2_pr/rppd.sym} 380 -100 2 0 {name=R3 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 460 -100 0 0 {name=C3 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 380 180 0 0 {name=R4 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 460 180 2 0 {name=C4 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_wire.sym} 640 -180 0 0 {name=l43 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=M16 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 1 {name=M17 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 200 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 200 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 200 0 1 {name=l46 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=M18 l=2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 380 0 0 {name=l47 sig_type=std_logic lab=ib}
+C {lab_wire.sym} 880 290 0 0 {name=l48 sig_type=std_logic lab=ctail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -380 0 0 {name=M19 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 1 {name=M20 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -240 0 0 {name=l49 sig_type=std_logic lab=cmfb}
+C {lab_wire.sym} 980 -300 0 0 {name=l50 sig_type=std_logic lab=cmr}
+T {M21: ib diode, the nmos reference} -1634 416 0 0 0.2 0.2 {}
+T {M23: M14's density and finger} -1514 -456 0 0 0.2 0.2 {}
+T {M22: 2 units into M23} -1514 416 0 0 0.2 0.2 {}
+T {C5: vbp bypass} -1446 -360 0 0 0.2 0.2 {}
+T {R5: I R = 0.3 V is M4's Vds} -1326 -426 0 0 0.2 0.2 {}
+T {M25: M8's density} -1334 -376 0 0 0.2 0.2 {}
+T {M24: 1 unit into R5 and M25} -1334 416 0 0 0.2 0.2 {}
+T {C6: vbpc bypass} -1246 -390 0 0 0.2 0.2 {}
+T {M28: vbf diode, M4's finger} -1174 -456 0 0 0.2 0.2 {}
+T {M27: gate on vcm: M26 at tail level} -1174 316 0 0 0.2 0.2 {}
+T {M26: 2 units for M4, M5} -1174 442 0 0 0.2 0.2 {}
+T {C7: vbf bypass} -1106 -390 0 0 0.2 0.2 {}
+T {bias: every nmos mirror at L = 2 um, 8 um fingers, 1.25 uA/um} -1700 -560 0 0 0.3 0.3 {}
+T {fold: the fixed share is about 2.5 times the sink current, so the common-mode} -800 -560 0 0 0.3 0.3 {}
+T {share and the error pair's balance track the tail over corners} -800 -530 0 0 0.3 0.3 {}
+T {M1: opamp1's density: tail headroom} -1140 236 0 0 0.2 0.2 {}
+T {M2: as M1} -910 262 0 0 0.2 0.2 {}
+T {M3: tail: 100 mV at slow_cold} -914 416 0 0 0.2 0.2 {}
+T {M4: fixed share, gm/I 10: noise} -754 -456 0 0 0.2 0.2 {}
+T {M6: cm share, 3 x M19} -634 -430 0 0 0.2 0.2 {}
+T {M8: 1.25 uA/um} -694 -236 0 0 0.2 0.2 {}
+T {M10: no room for a cascode} -694 416 0 0 0.2 0.2 {}
+T {M5: as M4} -494 -456 0 0 0.2 0.2 {}
+T {M7: as M6} -374 -430 0 0 0.2 0.2 {}
+T {M9: as M8} -434 -236 0 0 0.2 0.2 {}
+T {M11: as M10} -434 416 0 0 0.2 0.2 {}
+T {M14: M23's finger} -154 -456 0 0 0.2 0.2 {}
+T {M12: L = 0.2 um for speed} -154 416 0 0 0.2 0.2 {}
+T {R1: zero above crossover} -266 114 0 0 0.2 0.2 {}
+T {C1: 60 deg in the integrator} -266 214 0 0 0.2 0.2 {}
+T {M15: as M14} 106 -456 0 0 0.2 0.2 {}
+T {M13: as M12} 106 416 0 0 0.2 0.2 {}
+T {R2: as R1} -6 154 0 0 0.2 0.2 {}
+T {C2: as C1} -6 254 0 0 0.2 0.2 {}
+T {R3: 40 kOhm: light on the output} 130 -106 0 0 0.2 0.2 {}
+T {C3: sense pole above cm crossover} 474 -106 0 0 0.2 0.2 {}
+T {R4: as R3} 260 174 0 0 0.2 0.2 {}
+T {C4: as C3} 474 174 0 0 0.2 0.2 {}
+T {M16: gm/I 18} 786 262 0 0 0.2 0.2 {}
+T {M17: as M16} 850 236 0 0 0.2 0.2 {}
+T {M18: 5 units} 886 442 0 0 0.2 0.2 {}
+T {M19: cmfb for M6, M7} 786 -430 0 0 0.2 0.2 {}
+T {M20: as M19} 850 -456 0 0 0.2 0.2 {}
+T {opamp2: folded cascode, nmos input, Miller second stage, resistive common-mode sense} -1000 -640 0 0 0.4 0.4 {}
