@@ -1,4 +1,4 @@
-dac reference loops, loop gain by voltage and current injection
+dac bias loops: replica, master and sink gate line, each with its loop gain
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vrefp refp_s 0 0.85
@@ -40,11 +40,27 @@ rop vg ioutp 10
 ron vg ioutn 10
 
 * injection: series voltage and shunt current at each amplifier input
-.param v1=0 i1=0 v2=0 i2=0
+.param v1=0 i1=0 v2=0 i2=0 i3=0 gsd=0 gbsd=0 gpm=0
 vinj1 sense rep dc 0 ac {v1}
 iinj1 0 sense dc 0 ac {i1}
 vinj2 msense mir dc 0 ac {v2}
 iinj2 0 msense dc 0 ac {i2}
+
+* sink gate line ns: every transconductance that drives it (the diode MSD and the mirror output MPM)
+* is replaced by a test current; their gate and source voltages are copied through 1 s couplings so
+* that the dc point stays put
+ens ens 0 xarray.ns 0 1
+cns ens dns 1u
+rns dns 0 1meg
+essd essd 0 xarray.ssd 0 1
+cssd essd dssd 1u
+rssd dssd 0 1meg
+epd epd 0 xarray.pd 0 1
+cpd epd dpd 1u
+rpd dpd 0 1meg
+bsd xarray.ssd xarray.ns i = gsd * (v(dns) - v(dssd)) - gbsd * v(dssd)
+bpm xarray.ns 0 i = -gpm * v(dpd)
+iinj3 0 xarray.ns dc 0 ac {i3}
 
 .control
 * replica loop
@@ -63,6 +79,22 @@ reset
 ac dec 40 1k 1g
 alterparam v2 = 0
 alterparam i2 = 1
+reset
+ac dec 40 1k 1g
+
+* sink gate line
+alterparam i2 = 0
+op
+let g = @n.xarray.xmsd.nsg13_lv_nmos[gm]
+set gsdv = "$&g"
+let g = @n.xarray.xmsd.nsg13_lv_nmos[gmb]
+set gbsdv = "$&g"
+let g = @n.xarray.xmpm.nsg13_lv_pmos[gm]
+set gpmv = "$&g"
+alterparam gsd = $gsdv
+alterparam gbsd = $gbsdv
+alterparam gpm = $gpmv
+alterparam i3 = 1
 reset
 ac dec 40 1k 1g
 
@@ -86,16 +118,33 @@ meas ac ugf2 when tdb=0 fall=1
 meas ac ph2 find tph at=ugf2
 let gain2 = tdb[0]
 
+setplot ac5
+let y = -($gsdv * (v(xarray.ns) - v(xarray.ssd)) - $gbsdv * v(xarray.ssd)) - $gpmv * v(xarray.pd)
+let t = -y
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac ugf3 when tdb=0 fall=last
+meas ac ph3 find tph at=ugf3
+let gain3 = tdb[0]
+
 let pm1 = 180 + ac2.ph1
-let pm2 = 180 + ph2
+let pm2 = 180 + ac4.ph2
+let pm3 = 180 - abs(ph3)
 let f1 = ac2.ugf1 / 1e6
-let f2 = ugf2 / 1e6
+let f2 = ac4.ugf2 / 1e6
+let f3 = ugf3 / 1e6
 let g1 = ac2.gain1
+let g2 = ac4.gain2
 echo "replica loop: $&g1 dB at 1 kHz, crossover $&f1 MHz, margin $&pm1 deg"
-echo "master loop: $&gain2 dB at 1 kHz, crossover $&f2 MHz, margin $&pm2 deg"
-let pm_deg = min(pm1, pm2)
-let ugf_mhz = f1
+echo "master loop: $&g2 dB at 1 kHz, crossover $&f2 MHz, margin $&pm2 deg"
+echo "sink gate line: $&gain3 dB at 1 kHz, crossover $&f3 MHz, margin $&pm3 deg"
+let pm_replica_deg = pm1
+let pm_master_deg = pm2
+let pm_sink_deg = pm3
+echo "pm_replica_deg = $&pm_replica_deg"
+echo "pm_master_deg = $&pm_master_deg"
+echo "pm_sink_deg = $&pm_sink_deg"
+let pm_deg = min(pm1, min(pm2, pm3))
 echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

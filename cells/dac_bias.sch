@@ -17,36 +17,36 @@ C {iopin.sym} -600 -220 0 0 {name=p10 lab=ib}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=vss}
 T {bias from ib} -300 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MIB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MIB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -280 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -320 0 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} -280 0 0 0 {name=l4 lab=vss}
-T {10 uA diode} -250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 150 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 uA diode, 1.25 uA/um so the tails below it keep their Vdsat low} -250 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 150 0 0 {name=MNB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 120 0 0 {name=l5 lab=pb}
 C {lab_pin.sym} -280 180 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -320 150 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} -280 150 0 0 {name=l8 lab=vss}
 T {10 uA to the pmos diode} -250 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=MPB l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=MPB l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 270 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -280 330 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} -320 300 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} -280 300 0 0 {name=l12 lab=vdd}
 T {10 uA diode} -250 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 450 0 0 {name=MT1 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 450 0 0 {name=MT1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 420 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -280 480 0 0 {name=l14 lab=t1}
 C {lab_pin.sym} -320 450 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} -280 450 0 0 {name=l16 lab=vdd}
-T {20 uA tail for 16 nV/rtHz} -250 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MT2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 uA tail for 16 nV/rtHz, wide for its Vdsat at slow_cold} -250 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MT2 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 0 {name=l17 lab=t2}
 C {lab_pin.sym} -280 630 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -320 600 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} -280 600 0 0 {name=l20 lab=vss}
-T {5 uA tail: the gate line must hold against switching kicks, triode at slow_cold is harmless} -250 580 0 0 0.2 0.2 {}
+T {10 uA tail: slews the 30 pF unit gate line at power-up, holds it against switching kicks} -250 580 0 0 0.2 0.2 {}
 T {replica amplifier} 300 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1A l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l21 lab=t1}
@@ -102,30 +102,30 @@ C {sg13g2_pr/rppd.sym} 900 550 0 0 {name=RS w=1e-6 l=60e-6 model=rppd body=vss s
 C {lab_pin.sym} 900 520 0 0 {name=l47 lab=md}
 C {lab_pin.sym} 900 580 0 0 {name=l48 lab=mir}
 T {15.5 kOhm lifts the master drain to the unit drains} 930 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 700 0 0 {name=RMX w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 700 0 0 {name=RMX w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 670 0 0 {name=l49 lab=mir}
 C {lab_pin.sym} 900 730 0 0 {name=l50 lab=refn}
-T {100 kOhm: pole of mir above the loop's crossover} 930 690 0 0 0.2 0.2 {}
+T {22 kOhm: pole of mir above the loop's crossover with the 10 uA tail} 930 690 0 0 0.2 0.2 {}
 T {master amplifier} 1500 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M2A l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M2A l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l51 lab=a2}
 C {lab_pin.sym} 1520 30 0 0 {name=l52 lab=t2}
 C {lab_pin.sym} 1480 0 0 0 {name=l53 lab=msense}
 C {lab_pin.sym} 1520 0 0 0 {name=l54 lab=vss}
-T {nmos pair, weak inversion: pg sits at 0.33 to 0.75 V} 1550 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M2B l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long nmos pair, low threshold: lifts its tail node off ground; pg sits at 0.33 to 0.75 V} 1550 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M2B l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 0 {name=l55 lab=pg}
 C {lab_pin.sym} 1520 180 0 0 {name=l56 lab=t2}
 C {lab_pin.sym} 1480 150 0 0 {name=l57 lab=refn}
 C {lab_pin.sym} 1520 150 0 0 {name=l58 lab=vss}
 T {as M2A} 1550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M2C l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M2C l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1520 330 0 0 {name=l60 lab=a2}
 C {lab_pin.sym} 1480 300 0 0 {name=l61 lab=a2}
 C {lab_pin.sym} 1520 300 0 0 {name=l62 lab=vdd}
 T {near the unit current density: load sits at the pg level} 1550 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M2D l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M2D l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1520 480 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 1480 450 0 0 {name=l65 lab=a2}
