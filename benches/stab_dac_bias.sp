@@ -16,14 +16,6 @@ rbq ibq 0 20k
 xdacbias refp refn rep sense mir msense md ng pg ibd vdd 0 dac_bias
 xarray pg ng md u0 u1 u2 u3 u4 u5 u6 ioutp ioutn vdd 0 dac_array
 xswitch d0 d1 d2 d3 d4 d5 d6 u0 u1 u2 u3 u4 u5 u6 ioutp ioutn vddd 0 dac_switch
-cu0 u0 0 20f
-cu1 u1 0 20f
-cu2 u2 0 20f
-cu3 u3 0 20f
-cu4 u4 0 20f
-cu5 u5 0 20f
-cu6 u6 0 20f
-cmd md 0 20f
 cop ioutp 0 60f
 con ioutn 0 60f
 
