@@ -346,3 +346,53 @@ comparator (0.15 LSB either way), and inter-symbol interference in the DAC of
 0.3 % of a unit per transition, from a switch drive in which one switch of a
 pair moves an inverter delay after the other. The first two are fixed in the
 revised quantizer, the third in the switch drive.
+
+Opamp sink stacks in triode
+---------------------------
+
+The opamps' cascoded NMOS sinks had to fit under one gate-source voltage of
+the second-stage device, 0.36 V at fast_hot, against about 0.4 V for two
+saturated devices, and the cascode bias diodes pushed the bias sinks into
+triode at slow_cold. The sinks lost their cascode and run at L = 2 um, the
+PMOS cascode gate is set by an rppd drop of about 0.3 V over a diode copy, and
+the bias tails run at 1.25 uA/um. The least headroom over both opamps is now
+72 mV (opamp_headroom, slow_cold).
+
+Opamp output common mode
+------------------------
+
+The common-mode error pair balances only when the common-mode share carries
+three times its diode's current. The fixed share came from PMOS and NMOS
+mirrors whose errors differed by corner, and mirrors with different finger
+widths differed by up to 7 %, so the output common mode sat up to 60 mV from
+0.6 V. Every mirror now has the same finger width, the fold reference sink is
+cascoded from vcm, and the fixed share is about 2.5 times the sink current, so
+the common-mode share tracks the tail (within 12.3 mV, opamp_headroom).
+
+Common-mode oscillation with long share devices
+-----------------------------------------------
+
+With the share devices and their diode at L = 2 um, about 2.9 pF sat on the
+cmfb node, which put a pole near 16 MHz in the common-mode loop, and both
+integrators oscillated in common mode in transient. At L = 1 um they settle
+(cm_step).
+
+Integrator benches latched at their operating point
+---------------------------------------------------
+
+With a 50 Ohm input source, the summer's b3 arm feeds the integrators' outputs
+back to the input node, a positive DC loop that only the modulator's own loop
+holds. Inductors across the banks latched the common mode through C1 at DC.
+The front-end benches now drive the input from 10 Ohm, hold each integrator
+with resistors across its bank and sweep the input offset that centres
+integrator 2.
+
+DAC start-up at slow_cold
+-------------------------
+
+The DAC took 7 us to start at slow_cold. The master amplifier's tail sat at
+2 uA in triode, so the 30 pF unit gate line slewed for about 5 us, and the
+sink chain's start-up device, whose gate is that line, took 2 us more. The
+amplifier pair is now 40/8 um with a 10 uA tail, and the mirror-node resistor
+to refn is 22 kOhm to keep the master loop's margin (startup 4.16 us at
+slow_cold, pm_dac_bias 62.3 degrees).
