@@ -84,3 +84,17 @@ The fixes are at these causes: the revised quantizer (a linear preamplifier
 and a stage ahead of each latch that keeps kickback off the shared nodes) and
 a switch drive whose rising and falling units move the same charge, with the
 row ``dac_isi`` on it.
+
+Revised quantizer
+-----------------
+
+The same record at tt with the revised quantizer's first cut (preamplifier
+and comparator stages as merged first, front-end delay about 0.25 T and
+coefficients set for it, extracted DAC array left out of this diagnostic deck,
+first-round opamps) gave 61.4 dB SNDR, SNR 62.6 dB, H3 -68.2 dBc and noise of
+-85.0, -83.7 and -75.9 dB per bin, with integrator peaks of 0.26 and 0.16 FS.
+Taking the summing node 1.5 to 2 ns ahead of each edge, to allow for the front
+end's delay, the inner five comparators' thresholds after a 0 and after a 1
+agree within 1 mV (0.03 LSB): the memory is gone. The DAC's transition error
+is still there (1.1e-3 of the full-scale charge for each unit that switches)
+and sets the floor below 2 MHz.
