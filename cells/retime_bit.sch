@@ -4,180 +4,284 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -60 -110 0 0 {name=p1 lab=ck}
-C {ipin.sym} -260 -40 0 0 {name=p2 lab=in}
-C {opin.sym} 1040 -60 0 0 {name=p3 lab=out}
-C {opin.sym} 1720 -60 0 0 {name=p4 lab=k0p}
-C {opin.sym} 1380 -60 0 0 {name=p5 lab=k0n}
-C {iopin.sym} 1800 -260 0 0 {name=p6 lab=refp}
-C {iopin.sym} 1800 120 0 0 {name=p7 lab=refn}
-C {iopin.sym} -260 -300 0 1 {name=p8 lab=vddd}
-C {iopin.sym} -260 160 0 1 {name=p9 lab=vss}
-T {tspc stage 1} -60 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -110 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 0 -155 0 0 {name=l1 lab=s1}
-T {stacked pmos at 2x the nmos} 80 -165 0 0 0.2 0.2 {}
-T {small input load on the latch} 80 -10 0 0 0.2 0.2 {}
-T {tspc stage 2} 260 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -55 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 45 0 0 {name=M6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=ck}
-C {lab_wire.sym} 140 -55 0 0 {name=l3 lab=x}
-C {lab_wire.sym} 320 -5 0 0 {name=l4 lab=s2}
-C {lab_pin.sym} 280 45 0 0 {name=l5 lab=ck}
-T {precharge} 400 -215 0 0 0.2 0.2 {}
-T {wide stacked pair: the falling} 400 -5 0 0 0.2 0.2 {}
-T {output is the slow edge} 400 15 0 0 0.2 0.2 {}
-T {tspc stage 3} 580 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -55 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 45 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -55 0 0 {name=l6 lab=ck}
-C {lab_wire.sym} 640 -5 0 0 {name=l7 lab=s3}
-C {lab_wire.sym} 460 -130 0 0 {name=l8 lab=y}
-T {drives the output buffer} 720 -215 0 0 0.2 0.2 {}
-T {and the k0n switch} 720 -195 0 0 0.2 0.2 {}
-T {output buffer} 900 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -200 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 45 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 780 -130 0 0 {name=l9 lab=qb}
-T {drives dout, the dac} 1040 -215 0 0 0.2 0.2 {}
-T {drivers and k0p} 1040 -195 0 0 0.2 0.2 {}
-T {nmos at half the pmos} 1040 35 0 0 0.2 0.2 {}
-T {k0 switches on the reference rails} 1240 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -200 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 45 0 0 {name=M15 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as M12} 1380 -215 0 0 0.2 0.2 {}
-T {as M13} 1380 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1310 90 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -200 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 45 0 0 {name=M13 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1650 90 0 1 {name=l11 lab=vss}
-T {nwell on refp:} 1720 -215 0 0 0.2 0.2 {}
-T {no body effect} 1720 -195 0 0 0.2 0.2 {}
-T {ron under 1 kohm: 1 % of} 1720 20 0 0 0.2 0.2 {}
-T {the 70 kohm k0 arm} 1720 40 0 0 0.2 0.2 {}
-N 0 -230 0 -250 {}
-N 0 -250 0 -300 {}
-N 0 -200 10 -200 {}
-N 10 -200 10 -250 {}
-N 10 -250 0 -250 {}
-N 0 -170 0 -140 {}
-N 0 -110 10 -110 {}
-N 10 -110 10 -200 {}
-N 0 -80 0 -55 {}
-N 0 -55 0 -30 {}
-N 0 30 0 50 {}
-N 0 50 0 160 {}
-N 0 0 10 0 {}
-N 10 0 10 50 {}
-N 10 50 0 50 {}
-N -60 -110 -40 -110 {}
-N -40 -200 -140 -200 {}
-N -140 -200 -140 -40 {}
-N -140 -40 -140 0 {}
-N -140 0 -40 0 {}
-N -260 -40 -140 -40 {}
-N 320 -230 320 -250 {}
-N 320 -250 320 -300 {}
-N 320 -200 330 -200 {}
-N 330 -200 330 -250 {}
-N 330 -250 320 -250 {}
-N 320 -170 320 -130 {}
-N 320 -130 320 -85 {}
-N 0 -55 280 -55 {}
-N 320 -25 320 15 {}
-N 320 -55 330 -55 {}
-N 330 -55 330 45 {}
-N 320 75 320 95 {}
-N 320 95 320 160 {}
-N 320 45 330 45 {}
-N 330 45 330 95 {}
-N 330 95 320 95 {}
-N 640 -230 640 -250 {}
-N 640 -250 640 -300 {}
-N 640 -200 650 -200 {}
-N 650 -200 650 -250 {}
-N 650 -250 640 -250 {}
-N 640 -170 640 -130 {}
-N 640 -130 640 -85 {}
-N 640 -25 640 15 {}
-N 640 -55 650 -55 {}
-N 650 -55 650 45 {}
-N 640 75 640 95 {}
-N 640 95 640 160 {}
-N 640 45 650 45 {}
-N 650 45 650 95 {}
-N 650 95 640 95 {}
-N 320 -130 540 -130 {}
-N 600 -200 540 -200 {}
-N 540 -200 540 -130 {}
-N 540 -130 540 45 {}
-N 540 45 600 45 {}
-N 960 -230 960 -250 {}
-N 960 -250 960 -300 {}
-N 960 -200 970 -200 {}
-N 970 -200 970 -250 {}
-N 970 -250 960 -250 {}
-N 960 75 960 95 {}
-N 960 95 960 160 {}
-N 960 45 970 45 {}
-N 970 45 970 95 {}
-N 970 95 960 95 {}
-N 960 -170 960 -60 {}
-N 960 -60 960 0 {}
-N 960 0 960 15 {}
-N 960 -60 1040 -60 {}
-N 640 -130 860 -130 {}
-N 920 -200 860 -200 {}
-N 860 -200 860 -130 {}
-N 860 -130 860 45 {}
-N 860 45 920 45 {}
-N 1300 -230 1300 -250 {}
-N 1300 -250 1300 -260 {}
-N 1300 -200 1310 -200 {}
-N 1310 -200 1310 -250 {}
-N 1310 -250 1300 -250 {}
-N 1300 75 1300 120 {}
-N 1300 45 1310 45 {}
-N 1310 45 1310 90 {}
-N 1300 -170 1300 -60 {}
-N 1300 -60 1300 15 {}
-N 1300 -60 1380 -60 {}
-N 860 -130 1200 -130 {}
-N 1260 -200 1200 -200 {}
-N 1200 -200 1200 -130 {}
-N 1200 -130 1200 45 {}
-N 1200 45 1260 45 {}
-N 1640 -230 1640 -250 {}
-N 1640 -250 1640 -260 {}
-N 1640 -200 1650 -200 {}
-N 1650 -200 1650 -250 {}
-N 1650 -250 1640 -250 {}
-N 1640 75 1640 120 {}
-N 1640 45 1650 45 {}
-N 1650 45 1650 90 {}
-N 1640 -170 1640 -60 {}
-N 1640 -60 1640 0 {}
-N 1640 0 1640 15 {}
-N 1640 -60 1720 -60 {}
-N 960 0 1540 0 {}
-N 1600 -200 1540 -200 {}
-N 1540 -200 1540 0 {}
-N 1540 0 1540 45 {}
-N 1540 45 1600 45 {}
-N -260 -300 0 -300 {}
-N 0 -300 320 -300 {}
-N 320 -300 640 -300 {}
-N 640 -300 960 -300 {}
-N -260 160 0 160 {}
-N 0 160 320 160 {}
-N 320 160 640 160 {}
-N 640 160 960 160 {}
-N 1300 -260 1640 -260 {}
-N 1640 -260 1800 -260 {}
-N 1300 120 1640 120 {}
-N 1640 120 1800 120 {}
+C {ipin.sym} -520 120 0 0 {name=p2 lab=ck}
+C {ipin.sym} -520 -80 0 0 {name=p1 lab=in}
+C {opin.sym} 2750 -360 0 0 {name=p3 lab=out}
+C {opin.sym} 2750 -60 0 0 {name=p4 lab=k0p}
+C {opin.sym} 2750 130 0 0 {name=p5 lab=k0n}
+C {iopin.sym} 2750 -280 0 0 {name=p6 lab=refp}
+C {iopin.sym} 2750 160 0 0 {name=p7 lab=refn}
+C {iopin.sym} -520 -320 0 1 {name=p8 lab=vddd}
+C {iopin.sym} -520 200 0 1 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -90 -200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -90 -110 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -90 40 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -200 0 0 {name=MC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 40 0 0 {name=MC2 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -80 0 0 {name=MT2 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 40 0 0 {name=MT1 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 410 -80 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} 410 40 0 0 {name=l2 lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -110 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 10 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1110 -200 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1110 40 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1390 -200 0 0 {name=MK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1390 40 0 0 {name=MK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1630 -200 0 0 {name=MK3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1630 40 0 0 {name=MK4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 40 0 0 {name=M15 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2430 -200 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 40 0 0 {name=M13 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} -380 -120 0 0 {name=l3 lab=inb}
+C {lab_wire.sym} -70 -155 0 0 {name=l4 lab=s1}
+C {lab_wire.sym} -70 0 0 0 {name=l5 lab=x}
+C {lab_wire.sym} 380 -140 0 0 {name=l6 lab=ckn}
+C {lab_wire.sym} 640 -20 0 0 {name=l7 lab=ckp}
+C {lab_wire.sym} 740 -155 0 0 {name=l8 lab=s4}
+C {lab_wire.sym} 740 55 0 0 {name=l9 lab=s6}
+C {lab_wire.sym} 740 -80 0 0 {name=l10 lab=z}
+C {lab_wire.sym} 1410 -100 0 0 {name=l11 lab=kz}
+C {lab_wire.sym} 1650 -100 0 0 {name=l12 lab=kp}
+T {input inverter} -440 -420 0 0 0.3 0.3 {}
+T {master} -130 -420 0 0 0.3 0.3 {}
+T {local clock pair} 180 -420 0 0 0.3 0.3 {}
+T {slave} 660 -420 0 0 0.3 0.3 {}
+T {output inverter} 1050 -420 0 0 0.3 0.3 {}
+T {k0 drive} 1370 -420 0 0 0.3 0.3 {}
+T {k0 switches on the reference rails} 1940 -420 0 0 0.3 0.3 {}
+T {open while ck is low} -130 -395 0 0 0.2 0.2 {}
+T {open while ck is high} 660 -395 0 0 0.2 0.2 {}
+T {small load on} -450 -290 0 0 0.2 0.2 {}
+T {the latch output} -450 -270 0 0 0.2 0.2 {}
+T {stacked pmos at} -140 -290 0 0 0.2 0.2 {}
+T {2x the nmos} -140 -270 0 0 0.2 0.2 {}
+T {ckn falls as ckp rises:} 160 -290 0 0 0.2 0.2 {}
+T {nmos sized against the gate} 160 -270 0 0 0.2 0.2 {}
+T {always on; pmos-heavy} 480 -170 0 0 0.2 0.2 {}
+T {so ckp tracks ckn} 480 -150 0 0 0.2 0.2 {}
+T {z falls through the nmos pair at} 670 -290 0 0 0.2 0.2 {}
+T {ckp, rises through the pmos pair} 670 -270 0 0 0.2 0.2 {}
+T {at ckn: one n and one p stage} 670 160 0 0 0.2 0.2 {}
+T {to out on either edge} 670 180 0 0 0.2 0.2 {}
+T {drives dout, the switch} 1060 -290 0 0 0.2 0.2 {}
+T {drivers and the k0 inverters} 1060 -270 0 0 0.2 0.2 {}
+T {nmos at half the pmos} 1060 100 0 0 0.2 0.2 {}
+T {small: k0 steps with} 1350 -290 0 0 0.2 0.2 {}
+T {the dac current} 1350 -270 0 0 0.2 0.2 {}
+T {as M12} 1940 -240 0 0 0.2 0.2 {}
+T {as M13} 1940 100 0 0 0.2 0.2 {}
+T {nwell on refp: no body effect} 2370 -240 0 0 0.2 0.2 {}
+T {ron under 1 kohm: 1 % of} 2370 100 0 0 0.2 0.2 {}
+T {the 70 kohm k0 arm} 2370 120 0 0 0.2 0.2 {}
+N -420 -200 -430 -200 {}
+N -420 40 -430 40 {}
+N -520 -80 -430 -80 {}
+N -430 -200 -430 -80 {}
+N -430 -80 -430 40 {}
+N -380 -170 -380 -80 {}
+N -380 -80 -380 10 {}
+N -380 -200 -370 -200 {}
+N -380 40 -370 40 {}
+N -110 -200 -130 -200 {}
+N -110 40 -130 40 {}
+N -380 -80 -130 -80 {}
+N -130 -200 -130 -80 {}
+N -130 -80 -130 40 {}
+N -70 -170 -70 -140 {}
+N -70 -80 -70 -30 {}
+N -70 -30 -70 10 {}
+N -110 -110 -120 -110 {}
+N -120 -110 -120 120 {}
+N -70 -110 -60 -110 {}
+N -60 -110 -60 -200 {}
+N -70 -200 -60 -200 {}
+N -70 40 -60 40 {}
+N 200 -200 190 -200 {}
+N 200 40 190 40 {}
+N 190 -200 190 40 {}
+N 190 40 190 120 {}
+N 240 -170 240 -140 {}
+N 240 -140 240 -80 {}
+N 240 -80 240 10 {}
+N 240 -200 250 -200 {}
+N 240 40 250 40 {}
+N 460 -110 460 -130 {}
+N 460 -130 400 -130 {}
+N 400 -130 400 0 {}
+N 460 10 460 0 {}
+N 460 0 400 0 {}
+N 400 0 400 120 {}
+N 460 -50 460 -20 {}
+N 460 -20 500 -20 {}
+N 460 70 460 90 {}
+N 460 90 500 90 {}
+N 500 90 500 -20 {}
+N 420 -80 410 -80 {}
+N 420 40 410 40 {}
+N 460 -80 470 -80 {}
+N 470 -80 470 -260 {}
+N 470 -260 250 -260 {}
+N 250 -260 250 -200 {}
+N 460 40 470 40 {}
+N 470 40 470 150 {}
+N 470 150 250 150 {}
+N 250 150 250 40 {}
+N 740 -170 740 -140 {}
+N 740 40 740 70 {}
+N 740 -80 740 -50 {}
+N 740 -50 740 -20 {}
+N 500 -20 670 -20 {}
+N 670 -20 670 10 {}
+N 670 10 700 10 {}
+N 240 -140 650 -140 {}
+N 650 -140 650 -110 {}
+N 650 -110 700 -110 {}
+N -70 -30 630 -30 {}
+N 630 -30 630 -200 {}
+N 630 -200 700 -200 {}
+N 630 -30 630 100 {}
+N 630 100 700 100 {}
+N 740 130 740 200 {}
+N 740 -110 750 -110 {}
+N 750 -110 750 -200 {}
+N 740 -200 750 -200 {}
+N 750 -200 750 -320 {}
+N 740 10 750 10 {}
+N 750 10 750 100 {}
+N 740 100 750 100 {}
+N 750 100 750 200 {}
+N 1090 -200 1080 -200 {}
+N 1090 40 1080 40 {}
+N 740 -50 1080 -50 {}
+N 1080 -200 1080 -50 {}
+N 1080 -50 1080 40 {}
+N 1130 -170 1130 -60 {}
+N 1130 -60 1130 10 {}
+N 1130 -200 1140 -200 {}
+N 1130 40 1140 40 {}
+N 1130 -60 1210 -60 {}
+N 1210 -60 1210 -360 {}
+N 1210 -360 2750 -360 {}
+N 1370 -200 1360 -200 {}
+N 1370 40 1360 40 {}
+N 1210 -60 1360 -60 {}
+N 1360 -200 1360 -60 {}
+N 1360 -60 1360 40 {}
+N 1410 -170 1410 -60 {}
+N 1410 -60 1410 10 {}
+N 1610 -200 1600 -200 {}
+N 1610 40 1600 40 {}
+N 1410 -60 1600 -60 {}
+N 1600 -200 1600 -60 {}
+N 1600 -60 1600 40 {}
+N 1650 -170 1650 -60 {}
+N 1650 -60 1650 10 {}
+N 1410 -200 1420 -200 {}
+N 1410 40 1420 40 {}
+N 1650 -200 1660 -200 {}
+N 1650 40 1660 40 {}
+N 1410 -60 1450 -60 {}
+N 1450 -60 1450 130 {}
+N 1450 130 1970 130 {}
+N 1970 130 1970 40 {}
+N 1980 -200 1970 -200 {}
+N 1980 40 1970 40 {}
+N 1970 -200 1970 40 {}
+N 1650 -60 1690 -60 {}
+N 1690 -60 1690 -130 {}
+N 1690 -130 2400 -130 {}
+N 2400 -130 2400 -200 {}
+N 2410 -200 2400 -200 {}
+N 2410 40 2400 40 {}
+N 2400 -200 2400 -130 {}
+N 2400 -130 2400 40 {}
+N 2020 -170 2020 -20 {}
+N 2020 -20 2020 10 {}
+N 2020 -20 2080 -20 {}
+N 2080 -20 2080 130 {}
+N 2080 130 2750 130 {}
+N 2450 -170 2450 -60 {}
+N 2450 -60 2450 10 {}
+N 2450 -60 2750 -60 {}
+N 2020 -230 2020 -280 {}
+N 2020 -200 2030 -200 {}
+N 2030 -200 2030 -280 {}
+N 2450 -230 2450 -280 {}
+N 2450 -200 2460 -200 {}
+N 2460 -200 2460 -280 {}
+N 2020 -280 2030 -280 {}
+N 2030 -280 2450 -280 {}
+N 2450 -280 2460 -280 {}
+N 2460 -280 2750 -280 {}
+N 2020 70 2020 160 {}
+N 2020 160 2450 160 {}
+N 2450 70 2450 160 {}
+N 2450 160 2750 160 {}
+N 2020 40 2030 40 {}
+N 2030 40 2030 200 {}
+N 2450 40 2460 40 {}
+N 2460 40 2460 200 {}
+N -380 -230 -380 -320 {}
+N -370 -200 -370 -320 {}
+N -70 -230 -70 -320 {}
+N -60 -200 -60 -320 {}
+N 240 -230 240 -320 {}
+N 250 -200 250 -320 {}
+N 740 -230 740 -320 {}
+N 1130 -230 1130 -320 {}
+N 1140 -200 1140 -320 {}
+N 1410 -230 1410 -320 {}
+N 1650 -230 1650 -320 {}
+N 1420 -200 1420 -320 {}
+N 1660 -200 1660 -320 {}
+N -520 -320 -380 -320 {}
+N -380 -320 -370 -320 {}
+N -370 -320 -70 -320 {}
+N -70 -320 -60 -320 {}
+N -60 -320 240 -320 {}
+N 240 -320 250 -320 {}
+N 250 -320 740 -320 {}
+N 740 -320 1130 -320 {}
+N 1130 -320 1140 -320 {}
+N 1140 -320 1410 -320 {}
+N 1410 -320 1420 -320 {}
+N 1420 -320 1650 -320 {}
+N 1650 -320 1660 -320 {}
+N -380 70 -380 200 {}
+N -370 40 -370 200 {}
+N -70 70 -70 200 {}
+N -60 40 -60 200 {}
+N 240 70 240 200 {}
+N 250 40 250 200 {}
+N 1130 70 1130 200 {}
+N 1140 40 1140 200 {}
+N 1410 70 1410 200 {}
+N 1650 70 1650 200 {}
+N 1420 40 1420 200 {}
+N 1660 40 1660 200 {}
+N -520 200 -380 200 {}
+N -380 200 -370 200 {}
+N -370 200 -70 200 {}
+N -70 200 -60 200 {}
+N -60 200 240 200 {}
+N 240 200 250 200 {}
+N 250 200 740 200 {}
+N 740 200 750 200 {}
+N 750 200 1130 200 {}
+N 1130 200 1140 200 {}
+N 1140 200 1410 200 {}
+N 1410 200 1420 200 {}
+N 1420 200 1650 200 {}
+N 1650 200 1660 200 {}
+N 1660 200 2030 200 {}
+N 2030 200 2460 200 {}
+N 750 -320 740 -320 {}
+N -520 120 -120 120 {}
+N -120 120 190 120 {}
+N 190 120 400 120 {}
