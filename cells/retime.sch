@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -960 30 0 0 {name=p1 lab=clk}
+C {ipin.sym} -600 30 0 0 {name=p1 lab=clk}
 C {ipin.sym} 160 -90 0 0 {name=p2 lab=q0}
 C {ipin.sym} 620 -90 0 0 {name=p3 lab=q1}
 C {ipin.sym} 1080 -90 0 0 {name=p4 lab=q2}
@@ -35,20 +35,13 @@ C {opin.sym} 2720 -30 0 0 {name=p28 lab=k0n5}
 C {opin.sym} 3180 -30 0 0 {name=p29 lab=k0n6}
 C {iopin.sym} 160 30 0 1 {name=p30 lab=refp}
 C {iopin.sym} 160 60 0 1 {name=p31 lab=refn}
-C {iopin.sym} -1000 -320 0 1 {name=p32 lab=vddd}
-C {iopin.sym} -1000 320 0 1 {name=p33 lab=vss}
-T {clock buffer, inverting: the register takes the falling edge} -920 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 -100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 160 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1x} -780 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -100 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 160 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2x} -580 -5 0 0 0.2 0.2 {}
+C {iopin.sym} -640 -320 0 1 {name=p32 lab=vddd}
+C {iopin.sym} -640 320 0 1 {name=p33 lab=vss}
+T {clock buffer, inverting: the register takes the falling edge} -600 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -100 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 160 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {6x for 7 bits, 21 gates} -380 -5 0 0 0.2 0.2 {}
-C {lab_wire.sym} -700 30 0 0 {name=l1 lab=c1}
-C {lab_wire.sym} -500 30 0 0 {name=l2 lab=c2}
+T {one stage, 6x: each bit loads it with} -380 -5 0 0 0.2 0.2 {}
+T {its master gate and local clock pair} -380 15 0 0 0.2 0.2 {}
 C {lab_wire.sym} -300 130 0 0 {name=l3 lab=ck}
 C {capa.sym} -160 240 0 0 {name=C1 value=20f m=1}
 T {wire estimate, clock line along 7 bits} -140 285 0 0 0.2 0.2 {}
@@ -72,40 +65,7 @@ C {lab_pin.sym} 2520 60 0 0 {name=l13 lab=refn}
 C {retime_bit.sym} 3060 0 0 0 {name=xb6}
 C {lab_pin.sym} 2980 30 0 0 {name=l14 lab=refp}
 C {lab_pin.sym} 2980 60 0 0 {name=l15 lab=refn}
-N -800 -130 -800 -150 {}
-N -800 -150 -800 -320 {}
-N -800 -100 -790 -100 {}
-N -790 -100 -790 -150 {}
-N -790 -150 -800 -150 {}
-N -800 190 -800 210 {}
-N -800 210 -800 320 {}
-N -800 160 -790 160 {}
-N -790 160 -790 210 {}
-N -790 210 -800 210 {}
-N -840 -100 -880 -100 {}
-N -880 -100 -880 30 {}
-N -880 30 -880 160 {}
-N -880 160 -840 160 {}
-N -960 30 -880 30 {}
-N -800 -70 -800 30 {}
-N -800 30 -800 130 {}
-N -600 -130 -600 -150 {}
-N -600 -150 -600 -320 {}
-N -600 -100 -590 -100 {}
-N -590 -100 -590 -150 {}
-N -590 -150 -600 -150 {}
-N -600 190 -600 210 {}
-N -600 210 -600 320 {}
-N -600 160 -590 160 {}
-N -590 160 -590 210 {}
-N -590 210 -600 210 {}
-N -640 -100 -680 -100 {}
-N -680 -100 -680 30 {}
-N -680 30 -680 160 {}
-N -680 160 -640 160 {}
-N -800 30 -680 30 {}
-N -600 -70 -600 30 {}
-N -600 30 -600 130 {}
+N -600 30 -480 30 {}
 N -400 -130 -400 -150 {}
 N -400 -150 -400 -320 {}
 N -400 -100 -390 -100 {}
@@ -120,7 +80,6 @@ N -440 -100 -480 -100 {}
 N -480 -100 -480 30 {}
 N -480 30 -480 160 {}
 N -480 160 -440 160 {}
-N -600 30 -480 30 {}
 N -400 -70 -400 90 {}
 N -400 90 -400 130 {}
 N -400 90 -300 90 {}
@@ -185,9 +144,7 @@ N 3060 -130 3060 -320 {}
 N 3060 130 3060 320 {}
 N 2980 90 2950 90 {}
 N 2950 90 2950 180 {}
-N -1000 -320 -800 -320 {}
-N -800 -320 -600 -320 {}
-N -600 -320 -400 -320 {}
+N -640 -320 -400 -320 {}
 N -400 -320 300 -320 {}
 N 300 -320 760 -320 {}
 N 760 -320 1220 -320 {}
@@ -195,9 +152,7 @@ N 1220 -320 1680 -320 {}
 N 1680 -320 2140 -320 {}
 N 2140 -320 2600 -320 {}
 N 2600 -320 3060 -320 {}
-N -1000 320 -800 320 {}
-N -800 320 -600 320 {}
-N -600 320 -400 320 {}
+N -640 320 -400 320 {}
 N -400 320 -160 320 {}
 N -160 320 300 320 {}
 N 300 320 760 320 {}
