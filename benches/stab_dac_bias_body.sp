@@ -77,12 +77,13 @@ ac dec 40 1k 1g
 * sink gate line
 alterparam i2 = 0
 op
-let g = @n.xarray.xmsd.nsg13_lv_nmos[gm]
-set gsdv = "$&g"
-let g = @n.xarray.xmsd.nsg13_lv_nmos[gmb]
-set gbsdv = "$&g"
-let g = @n.xarray.xmpm.nsg13_lv_pmos[gm]
-set gpmv = "$&g"
+let gsd = 0
+let gbsd = 0
+let gpm = 0
+* fingers of MSD and MPM
+set gsdv = "$&gsd"
+set gbsdv = "$&gbsd"
+set gpmv = "$&gpm"
 alterparam gsd = $gsdv
 alterparam gbsd = $gbsdv
 alterparam gpm = $gpmv
