@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 
-.PHONY: all setup netlists layout picture sim test record startup-loop dac-mismatch-corners offset-corners clean
+.PHONY: all setup netlists layout picture sim test record startup-loop dac-mismatch-corners offset-corners crossings clean
 
 all: netlists layout
 
@@ -81,6 +81,12 @@ offset-corners: setup netlists
 	    signoff sim -j 2 signoff/sokmod.toml comp_offset --corner $$corner --samples 20 \
 	        --out build/offset_$$corner || exit 1; \
 	done
+
+# each block's shortest bench at the corners beyond the lock's three, once, outside CI
+CROSSINGS := slow_hot_low,fast_hot_low,slow_passives_high,fast_passives_low
+crossings: setup netlists layout
+	signoff sim -j 4 crossings/crossings.toml opamp opamp_headroom summer quantizer trim dac retime \
+	    stab_dac_bias --corner $(CROSSINGS) --out build/signoff/crossings
 
 clean:
 	rm -rf build spec

@@ -347,6 +347,20 @@ comparator (0.15 LSB either way), and inter-symbol interference in the DAC of
 pair moves an inverter delay after the other. The first two are fixed in the
 revised quantizer, the third in the switch drive.
 
+DAC switch drive
+----------------
+
+The dac_isi bench (retime and the DAC at 128 MHz, the charge of each clock
+fitted to its codes and to the number of units that switch) read 0.44 % of a
+unit's charge for each transition at tt on the first drive. Each switch pair
+was driven by an inverter and a second gate, so one switch moved an inverter
+delay after the other and both could be off for a moment, and retime's bits
+rose 34 ps earlier than they fell. Each pair is now driven by two
+cross-coupled NOR gates, so one switch of a pair is always on, and retime's
+slave latch runs on a matched local clock pair from a one-stage clock buffer.
+The bench reads 0.021 % at tt, 0.016 % at slow_cold and 0.043 % at fast_hot
+against the 0.1 % row, and the excess delay stays at 0.54 to 0.58 T.
+
 Opamp sink stacks in triode
 ---------------------------
 
