@@ -114,3 +114,88 @@ open.
        with sigmas from the block Monte Carlo at that corner, in the run that
        gives sndr_db, and reports the worst.
      - not built yet; listed as pending under the model.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was then reviewed from its netlists, benches and logs,
+and its CI run was repeated on a clean clone. The quantizer, the stability
+benches and the long-record SNDR were reworked for these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - Failing case
+     - Covered by
+   * - C1
+     - qpre's linear range: the outer thresholds sat 12 to 16 mV out at tt,
+       and at fast_hot the top comparator never tripped.
+     - rows quantizer_thresholds and summer_lsb (quantizer and summer
+       benches, every corner), qpre_linearity, and the swing rows on the
+       loop benches.
+   * - C2
+     - qpre's common mode followed the summing node while the ladder sat at
+       0.6 V.
+     - row quantizer_thresholds_cm (quantizer_cm bench with the summing
+       node's common mode at 0.54 and 0.66 V), qpre_common_mode, and
+       opamp_out_cm (within 20 mV of 0.6 V).
+   * - C3
+     - Seven latches kicked qpre's shared outputs.
+     - a never-clocked double-differential stage ahead of each latch, judged
+       by quantizer_thresholds at 128 MHz at every corner.
+   * - C4
+     - A comparator that never tripped inside the ramp was reported as a
+       number.
+     - the quantizer bench covers +-5 LSB at the summing node and fails with
+       a message when a comparator has no transition; the fault
+       ``tap_tied_to_refp`` must fail it.
+   * - C5
+     - Common-mode margins were taken with the opamp inputs held.
+     - rows pm_cm_opamp1 and pm_cm_opamp2 (loop broken in common mode at both
+       opamp outputs with the inputs free, no margin counted where the opened
+       network grows), cm_step_overshoot and cm_step_settling.
+   * - C6
+     - qpre's loops, two of dac_bias's three loops and start-up had no
+       bench.
+     - rows pm_quantizer (stab_quantizer), pm_dac_bias (smallest margin over
+       the replica, master and sink gate-line loops, on the extracted array)
+       and startup (one deck per self-biased block).
+   * - C7
+     - The opamps' sink stacks sat in triode at slow_cold.
+     - row opamp_headroom (at least 50 mV over every device of both opamps).
+   * - C8
+     - power_mw left out the clock pin.
+     - the loop bench counts the clock source through its ammeter in
+       power_mw.
+   * - C9
+     - A failed operating point could pass silently.
+     - the loop bench fails on a failed operating point or a transient
+       operating point start, with pytest cases on such logs.
+   * - C10
+     - A 2048-clock record gave 53.5 dB SNDR at tt with excess noise rising
+       about 16 dB a decade.
+     - ``make record`` at tt, slow_cold and fast_hot, recorded in
+       records.rst with the causes found (threshold errors, comparator
+       memory, DAC inter-symbol interference) and the row dac_isi.
+   * - S1
+     - qpre's budget with seven comparator stages as load.
+     - rows front_end_delay and quantizer_power.
+   * - S2
+     - An undegenerated comparator pair counts the latch offset several times
+       at the outer taps.
+     - rows comparator_offset_q0 to q6 (comp_offset, 20 seeded draws at each
+       tap's own slope, tt in CI, ``make offset-corners`` recorded).
+   * - S3
+     - Summing node, qpre and stage in series exceeded 0.10 T.
+     - rows front_end_delay (first moment at the latch inputs),
+       summer_k0_settling and eld_delay.
+   * - S4
+     - A whole-modulator start-up cost about 53 minutes a corner in CI.
+     - row startup (one short deck per block, clock stopped) and ``make
+       startup-loop``, recorded in records.rst.
+   * - S5
+     - A return ratio with right-half-plane poles can read 55 degrees.
+     - as C5, and stab_quantizer counts a margin only where the closed loop
+       settles and no loop gain encircles -1.
