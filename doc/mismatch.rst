@@ -30,5 +30,6 @@ sample gives the spread of its seven units, sigma(I_u)/I_u, and the row
      - 0.0513
      - ``make dac-mismatch-corners``
 
-The unit current sits 23 % above nominal at slow_cold and 27 % below it at
-fast_hot because it follows (refp - refn)/(7 Rin) with the corner's rsil.
+The unit current follows (refp - refn)/(7 Rin), 17.9 uA with nominal rsil,
+so it sits about 26 % above that at slow_cold and 25 % below it at fast_hot,
+where the passives are at their low and high ends.
