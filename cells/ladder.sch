@@ -21,22 +21,22 @@ C {opin.sym} 520 -250 0 0 {name=p14 lab=r6n}
 C {opin.sym} 520 -1300 0 0 {name=p15 lab=r7p}
 C {opin.sym} 520 -50 0 0 {name=p16 lab=r7n}
 C {iopin.sym} -200 300 0 0 {name=p17 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rp1 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 50 0 0 {name=Rn1 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=Rp2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -150 0 0 {name=Rn2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=Rp3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -350 0 0 {name=Rn3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=Rp4 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -550 0 0 {name=Rn4 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rp5 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -750 0 0 {name=Rn5 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -1000 0 0 {name=Rp6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -950 0 0 {name=Rn6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=Rp7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -1150 0 0 {name=Rn7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -1400 0 0 {name=Rp8 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -1350 0 0 {name=Rn8 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rp1 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 50 0 0 {name=Rn1 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=Rp2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -150 0 0 {name=Rn2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=Rp3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -350 0 0 {name=Rn3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=Rp4 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -550 0 0 {name=Rn4 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rp5 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -750 0 0 {name=Rn5 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -1000 0 0 {name=Rp6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -950 0 0 {name=Rn6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=Rp7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -1150 0 0 {name=Rn7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -1400 0 0 {name=Rp8 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -1350 0 0 {name=Rn8 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 N 0 30 0 200 {lab=refn}
 N 0 -170 0 -30 {lab=r1p}
 N 0 -100 520 -100 {lab=r1p}

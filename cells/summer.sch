@@ -27,86 +27,86 @@ C {ipin.sym} -120 1640 0 0 {name=p20 lab=k0n6}
 C {opin.sym} 1040 760 0 0 {name=p21 lab=sp}
 C {opin.sym} 1040 1720 0 0 {name=p22 lab=sn}
 C {iopin.sym} -120 1840 0 0 {name=p23 lab=vss}
-C {sg13g2_pr/rppd.sym} 60 0 3 0 {name=Rb3p1 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 0 3 0 {name=Rb3p2 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 0 3 0 {name=Rb3p3 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 0 3 0 {name=Rb3p4 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 80 3 0 {name=Rc1p1 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 80 3 0 {name=Rc1p2 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 80 3 0 {name=Rc1p3 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 80 3 0 {name=Rc1p4 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 160 3 0 {name=Rc2p1 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 160 3 0 {name=Rc2p2 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 160 3 0 {name=Rc2p3 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 160 3 0 {name=Rc2p4 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 240 3 0 {name=Rk0b0p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 240 3 0 {name=Rk0b0p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 240 3 0 {name=Rk0b0p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 240 3 0 {name=Rk0b0p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 320 3 0 {name=Rk0b1p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 320 3 0 {name=Rk0b1p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 320 3 0 {name=Rk0b1p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 320 3 0 {name=Rk0b1p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 400 3 0 {name=Rk0b2p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 400 3 0 {name=Rk0b2p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 400 3 0 {name=Rk0b2p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 400 3 0 {name=Rk0b2p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 480 3 0 {name=Rk0b3p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 480 3 0 {name=Rk0b3p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 480 3 0 {name=Rk0b3p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 480 3 0 {name=Rk0b3p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 560 3 0 {name=Rk0b4p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 560 3 0 {name=Rk0b4p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 560 3 0 {name=Rk0b4p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 560 3 0 {name=Rk0b4p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 640 3 0 {name=Rk0b5p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 640 3 0 {name=Rk0b5p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 640 3 0 {name=Rk0b5p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 640 3 0 {name=Rk0b5p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 720 3 0 {name=Rk0b6p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 720 3 0 {name=Rk0b6p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 720 3 0 {name=Rk0b6p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 720 3 0 {name=Rk0b6p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 920 3 0 {name=Rb3n1 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 920 3 0 {name=Rb3n2 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 920 3 0 {name=Rb3n3 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 920 3 0 {name=Rb3n4 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1000 3 0 {name=Rc1n1 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1000 3 0 {name=Rc1n2 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1000 3 0 {name=Rc1n3 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1000 3 0 {name=Rc1n4 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1080 3 0 {name=Rc2n1 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1080 3 0 {name=Rc2n2 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1080 3 0 {name=Rc2n3 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1080 3 0 {name=Rc2n4 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1160 3 0 {name=Rk0b0n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1160 3 0 {name=Rk0b0n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1160 3 0 {name=Rk0b0n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1160 3 0 {name=Rk0b0n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1240 3 0 {name=Rk0b1n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1240 3 0 {name=Rk0b1n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1240 3 0 {name=Rk0b1n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1240 3 0 {name=Rk0b1n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1320 3 0 {name=Rk0b2n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1320 3 0 {name=Rk0b2n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1320 3 0 {name=Rk0b2n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1320 3 0 {name=Rk0b2n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1400 3 0 {name=Rk0b3n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1400 3 0 {name=Rk0b3n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1400 3 0 {name=Rk0b3n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1400 3 0 {name=Rk0b3n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1480 3 0 {name=Rk0b4n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1480 3 0 {name=Rk0b4n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1480 3 0 {name=Rk0b4n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1480 3 0 {name=Rk0b4n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1560 3 0 {name=Rk0b5n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1560 3 0 {name=Rk0b5n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1560 3 0 {name=Rk0b5n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1560 3 0 {name=Rk0b5n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 1640 3 0 {name=Rk0b6n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 1640 3 0 {name=Rk0b6n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 380 1640 3 0 {name=Rk0b6n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 1640 3 0 {name=Rk0b6n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 0 3 0 {name=Rb3p1 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 0 3 0 {name=Rb3p2 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 0 3 0 {name=Rb3p3 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 0 3 0 {name=Rb3p4 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 80 3 0 {name=Rc1p1 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 80 3 0 {name=Rc1p2 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 80 3 0 {name=Rc1p3 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 80 3 0 {name=Rc1p4 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 160 3 0 {name=Rc2p1 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 160 3 0 {name=Rc2p2 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 160 3 0 {name=Rc2p3 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 160 3 0 {name=Rc2p4 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 240 3 0 {name=Rk0b0p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 240 3 0 {name=Rk0b0p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 240 3 0 {name=Rk0b0p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 240 3 0 {name=Rk0b0p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 320 3 0 {name=Rk0b1p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 320 3 0 {name=Rk0b1p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 320 3 0 {name=Rk0b1p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 320 3 0 {name=Rk0b1p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 400 3 0 {name=Rk0b2p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 400 3 0 {name=Rk0b2p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 400 3 0 {name=Rk0b2p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 400 3 0 {name=Rk0b2p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 480 3 0 {name=Rk0b3p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 480 3 0 {name=Rk0b3p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 480 3 0 {name=Rk0b3p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 480 3 0 {name=Rk0b3p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 560 3 0 {name=Rk0b4p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 560 3 0 {name=Rk0b4p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 560 3 0 {name=Rk0b4p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 560 3 0 {name=Rk0b4p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 640 3 0 {name=Rk0b5p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 640 3 0 {name=Rk0b5p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 640 3 0 {name=Rk0b5p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 640 3 0 {name=Rk0b5p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 720 3 0 {name=Rk0b6p1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 720 3 0 {name=Rk0b6p2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 720 3 0 {name=Rk0b6p3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 720 3 0 {name=Rk0b6p4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 920 3 0 {name=Rb3n1 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 920 3 0 {name=Rb3n2 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 920 3 0 {name=Rb3n3 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 920 3 0 {name=Rb3n4 w=1.0e-6 l=4.454e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1000 3 0 {name=Rc1n1 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1000 3 0 {name=Rc1n2 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1000 3 0 {name=Rc1n3 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1000 3 0 {name=Rc1n4 w=1.0e-6 l=3.004e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1080 3 0 {name=Rc2n1 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1080 3 0 {name=Rc2n2 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1080 3 0 {name=Rc2n3 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1080 3 0 {name=Rc2n4 w=1.0e-6 l=7.026e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1160 3 0 {name=Rk0b0n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1160 3 0 {name=Rk0b0n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1160 3 0 {name=Rk0b0n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1160 3 0 {name=Rk0b0n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1240 3 0 {name=Rk0b1n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1240 3 0 {name=Rk0b1n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1240 3 0 {name=Rk0b1n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1240 3 0 {name=Rk0b1n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1320 3 0 {name=Rk0b2n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1320 3 0 {name=Rk0b2n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1320 3 0 {name=Rk0b2n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1320 3 0 {name=Rk0b2n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1400 3 0 {name=Rk0b3n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1400 3 0 {name=Rk0b3n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1400 3 0 {name=Rk0b3n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1400 3 0 {name=Rk0b3n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1480 3 0 {name=Rk0b4n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1480 3 0 {name=Rk0b4n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1480 3 0 {name=Rk0b4n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1480 3 0 {name=Rk0b4n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1560 3 0 {name=Rk0b5n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1560 3 0 {name=Rk0b5n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1560 3 0 {name=Rk0b5n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1560 3 0 {name=Rk0b5n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 60 1640 3 0 {name=Rk0b6n1 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 220 1640 3 0 {name=Rk0b6n2 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 1640 3 0 {name=Rk0b6n3 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 540 1640 3 0 {name=Rk0b6n4 w=0.5e-6 l=25.141e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 N -120 0 30 0 {lab=inp}
 N 90 0 190 0 {lab=rb3p_1}
 N 250 0 350 0 {lab=rb3p_2}
@@ -211,13 +211,13 @@ N 840 0 840 760 {lab=sp}
 N 840 760 1040 760 {lab=sp}
 N 880 920 880 1720 {lab=sn}
 N 880 1720 1040 1720 {lab=sn}
-T {b3 = 2.059: 4.86 kOhm an arm} 20 -40 0 0 0.2 0.2 {}
-T {c1 = 2.970: 3.37 kOhm} 20 40 0 0 0.2 0.2 {}
-T {c2 = 1.333: 7.50 kOhm} 20 120 0 0 0.2 0.2 {}
-T {k0 = 1.356: seven arms of 51.6 kOhm, 0.5 um wide for low capacitance} 20 200 0 0 0.2 0.2 {}
-T {b3 = 2.059: 4.86 kOhm an arm} 20 880 0 0 0.2 0.2 {}
-T {c1 = 2.970: 3.37 kOhm} 20 960 0 0 0.2 0.2 {}
-T {c2 = 1.333: 7.50 kOhm} 20 1040 0 0 0.2 0.2 {}
-T {k0 = 1.356: seven arms of 51.6 kOhm, 0.5 um wide for low capacitance} 20 1120 0 0 0.2 0.2 {}
+T {b3 = 2.059: 4.86 kOhm an arm, four segments 1 x 4.454 um} 20 -40 0 0 0.2 0.2 {}
+T {c1 = 2.970: 3.37 kOhm, four segments 1 x 3.004 um} 20 40 0 0 0.2 0.2 {}
+T {c2 = 1.333: 7.50 kOhm, four segments 1 x 7.026 um} 20 120 0 0 0.2 0.2 {}
+T {k0 = 1.356: seven arms of 51.6 kOhm, four segments 0.5 x 25.141 um, narrow for low capacitance} 20 200 0 0 0.2 0.2 {}
+T {b3 = 2.059: 4.86 kOhm an arm, four segments 1 x 4.454 um} 20 880 0 0 0.2 0.2 {}
+T {c1 = 2.970: 3.37 kOhm, four segments 1 x 3.004 um} 20 960 0 0 0.2 0.2 {}
+T {c2 = 1.333: 7.50 kOhm, four segments 1 x 7.026 um} 20 1040 0 0 0.2 0.2 {}
+T {k0 = 1.356: seven arms of 51.6 kOhm, four segments 0.5 x 25.141 um, narrow for low capacitance} 20 1120 0 0 0.2 0.2 {}
 T {arms of four rppd segments each, so that the drawn arm is a distributed RC line as in the circuit} -120 -100 0 0 0.2 0.2 {}
 T {summer: b3, c1, c2 and k0 arms of the summing node, R_unit = 10 kOhm for weight 1} -120 -150 0 0 0.3 0.3 {}
