@@ -281,6 +281,48 @@ with 25 % overshoot and 38 degrees of margin. 400 fF on the shunt gates gives
 and reported 106 degrees where the worst crossing had 10. It now takes the
 worst crossing of every loop.
 
+Quantizer front-end delay
+-------------------------
+
+The row front_end_delay asks for at most 0.10 T from the k0 edge to the latch
+inputs (first moment of the step, summer bench). First moments of the same
+path from a small-signal run agree with the bench within 0.008 T and split it
+by node, so the attempts were sized with them. The figures below are
+schematic.
+
+1. The revised quantizer as first merged: 0.248 T at tt, 0.233 at slow_cold
+   and 0.279 at fast_hot. At tt the summing node took 0.022 T, the
+   follower 0.034, the shunt gate line and mirror 0.063, the preamplifier
+   output 0.043 and the comparator stage 0.086. The 400 fF on the shunt
+   gates, which held the follower loop at 55 degrees, was the largest single
+   share.
+2. The follower loop's second pole sat at the fold node, where a 90 um PMOS
+   source and a cascode carrying 40 uA gave about 1.4 kOhm and 150 fF. The
+   source was cut to 30 um and the fold current raised to 100 uA, which moves
+   that pole well above the loop, and the shunt-gate capacitors were then
+   removed (pm_quantizer 62.0, 70.3 and 59.0 degrees, no encirclement). The
+   preamplifier gain was lowered from 2.94 to 2.54 (R_L 1.99 to 1.49 kOhm),
+   the comparator pairs went from L = 1 um to 0.5 um at the same width, and
+   the stage was scaled to 2.25 kOhm halves, a 4.33 kOhm load and 52 uA
+   tails, which keeps each pair linear to 1.5 times the outer tap. The delay
+   fell to 0.167 T at tt, 0.168 at slow_cold and 0.180 at fast_hot, and the
+   coefficients are set for 0.56 + 0.1675 T. Shortening the shunt and mirror to L = 0.15 or 0.2 um
+   saved another 0.02 T but spread the gain by 7 % over the corners and gave
+   the common-mode follower loop four encirclements at fast_hot, so it was
+   not kept.
+3. A common-gate cascode at each stage output, biased at 0.85 V, with the
+   gain lowered to 2.17 and the stage scaled to match (small-signal first
+   moment only): 0.145 T at tt and 0.158 at fast_hot. The load capacitance
+   of the stage does not sit in the pairs' drains alone, and the
+   preamplifier's own 0.085 T remains.
+
+The preamplifier's share is set by its topology. The mirror gate line is the
+follower loop's dominant node, so the output current follows the input only
+as fast as that loop closes (0.044 T at tt), and the output pole into seven
+stage inputs adds 0.026 T. At most 0.10 T in all needs a preamplifier with a
+single pole at its output, or a stage without a separate load pole, which is
+a change of architecture. The row stays pending with its best figure.
+
 Comparator memory from the SR latch
 -----------------------------------
 
