@@ -229,17 +229,16 @@ T {pmos line} -1160 -520 0 0 0.2 0.2 {}
 T {10 uA through the fold bias} -960 400 0 0 0.2 0.2 {}
 T {40 kOhm: fold node 0.4 V under vdd} -860 -560 0 0 0.2 0.2 {}
 T {diode at the fold cascode density} -1060 -230 0 0 0.2 0.2 {}
-T {10 uA into the diode} -680 -520 0 0 0.2 0.2 {}
-T {diode at the output cascode density} -670 -110 0 0 0.2 0.2 {}
-T {its source on the centre of R_S, so that the mirror drains follow the shunt drains} -670 -70 0 0 0.2 0.2 {}
-T {follower, 170 uA: small gate on the summing node} -760 -60 0 0 0.2 0.2 {}
-T {follower and fold current, set by the cmfb} -760 -520 0 0 0.2 0.2 {}
+T {10 uA into the diode} -660 -390 0 0 0.2 0.2 {}
+T {diode at the output cascode density, its source on the centre of R_S} -670 -120 0 0 0.2 0.2 {}
+T {follower, 170 uA: small gate on the summing node} -760 -40 0 0 0.2 0.2 {}
+T {follower and fold current, set by the cmfb} -460 -560 0 0 0.2 0.2 {}
 T {fold cascode, 100 uA} -440 -200 0 0 0.2 0.2 {}
 T {100 uA fold sink: its pole at f well above the loop} -460 380 0 0 0.2 0.2 {}
-T {shunt: follower current less the degeneration current} -880 250 0 0 0.2 0.2 {}
+T {shunt: follower current less the degeneration current} -470 245 0 0 0.2 0.2 {}
 T {3x copy of the shunt current} -240 400 0 0 0.2 0.2 {}
 T {cascode: mirror drain at the shunt drain} -240 60 0 0 0.2 0.2 {}
-T {1.19 kOhm to vdd carries the output current} -420 -470 0 0 0.2 0.2 {}
+T {1.19 kOhm to vdd carries the output current} -110 -400 0 0 0.2 0.2 {}
 T {R_S 1.34 kOhm in two halves: 5 LSB steers 45 % of the shunt current} -200 130 0 0 0.2 0.2 {}
 T {1.49 kOhm halves: R_v || R_L = 660 Ohm, gain 2.5} -200 -260 0 0 0.2 0.2 {}
 T {cmfb pair} 800 90 0 0 0.2 0.2 {}
