@@ -4,7 +4,7 @@
 * 660 ohm output resistance and its reference pair from its own tap; the bisection moves the signal
 * pair's differential input dk around the tap and reads the latch two clocks later
 .param period = 7.8125n
-.param g = 2.632
+.param g = 2.544
 .param lsb = 18.509m
 .param d0 = 0
 .param d1 = 0
@@ -73,13 +73,13 @@ cw3 i6n 0 40f
 .control
 * ladder taps against their nominal places, G LSB apart, at the stage input in volts
 op
-let t0 = v(r1p) - v(r1n) + 3 * 2.632 * 18.509e-3
-let t1 = v(r2p) - v(r2n) + 2 * 2.632 * 18.509e-3
-let t2 = v(r3p) - v(r3n) + 2.632 * 18.509e-3
+let t0 = v(r1p) - v(r1n) + 3 * 2.544 * 18.509e-3
+let t1 = v(r2p) - v(r2n) + 2 * 2.544 * 18.509e-3
+let t2 = v(r3p) - v(r3n) + 2.544 * 18.509e-3
 let t3 = v(r4p) - v(r4n)
-let t4 = v(r5p) - v(r5n) - 2.632 * 18.509e-3
-let t5 = v(r6p) - v(r6n) - 2 * 2.632 * 18.509e-3
-let t6 = v(r7p) - v(r7n) - 3 * 2.632 * 18.509e-3
+let t4 = v(r5p) - v(r5n) - 2.544 * 18.509e-3
+let t5 = v(r6p) - v(r6n) - 2 * 2.544 * 18.509e-3
+let t6 = v(r7p) - v(r7n) - 3 * 2.544 * 18.509e-3
 set tap0 = "$&t0"
 set tap1 = "$&t1"
 set tap2 = "$&t2"
@@ -174,33 +174,33 @@ end
 
 * switch point of each comparator against its nominal tap, ladder error included,
 * in LSB at the summing node through the preamplifier's gain
-let off = ($lo0 + $hi0) / 2 / (2.632 * 18.509e-3)
+let off = ($lo0 + $hi0) / 2 / (2.544 * 18.509e-3)
 echo "off0_lsb = $&off"
-let off = ($lo1 + $hi1) / 2 / (2.632 * 18.509e-3)
+let off = ($lo1 + $hi1) / 2 / (2.544 * 18.509e-3)
 echo "off1_lsb = $&off"
-let off = ($lo2 + $hi2) / 2 / (2.632 * 18.509e-3)
+let off = ($lo2 + $hi2) / 2 / (2.544 * 18.509e-3)
 echo "off2_lsb = $&off"
-let off = ($lo3 + $hi3) / 2 / (2.632 * 18.509e-3)
+let off = ($lo3 + $hi3) / 2 / (2.544 * 18.509e-3)
 echo "off3_lsb = $&off"
-let off = ($lo4 + $hi4) / 2 / (2.632 * 18.509e-3)
+let off = ($lo4 + $hi4) / 2 / (2.544 * 18.509e-3)
 echo "off4_lsb = $&off"
-let off = ($lo5 + $hi5) / 2 / (2.632 * 18.509e-3)
+let off = ($lo5 + $hi5) / 2 / (2.544 * 18.509e-3)
 echo "off5_lsb = $&off"
-let off = ($lo6 + $hi6) / 2 / (2.632 * 18.509e-3)
+let off = ($lo6 + $hi6) / 2 / (2.544 * 18.509e-3)
 echo "off6_lsb = $&off"
-let tapk = $tap0 / (2.632 * 18.509e-3)
+let tapk = $tap0 / (2.544 * 18.509e-3)
 echo "tap0_err_lsb = $&tapk"
-let tapk = $tap1 / (2.632 * 18.509e-3)
+let tapk = $tap1 / (2.544 * 18.509e-3)
 echo "tap1_err_lsb = $&tapk"
-let tapk = $tap2 / (2.632 * 18.509e-3)
+let tapk = $tap2 / (2.544 * 18.509e-3)
 echo "tap2_err_lsb = $&tapk"
-let tapk = $tap3 / (2.632 * 18.509e-3)
+let tapk = $tap3 / (2.544 * 18.509e-3)
 echo "tap3_err_lsb = $&tapk"
-let tapk = $tap4 / (2.632 * 18.509e-3)
+let tapk = $tap4 / (2.544 * 18.509e-3)
 echo "tap4_err_lsb = $&tapk"
-let tapk = $tap5 / (2.632 * 18.509e-3)
+let tapk = $tap5 / (2.544 * 18.509e-3)
 echo "tap5_err_lsb = $&tapk"
-let tapk = $tap6 / (2.632 * 18.509e-3)
+let tapk = $tap6 / (2.544 * 18.509e-3)
 echo "tap6_err_lsb = $&tapk"
 .endc
 .end

@@ -21,8 +21,8 @@ C {opin.sym} 520 -250 0 0 {name=p14 lab=r6n}
 C {opin.sym} 520 -1300 0 0 {name=p15 lab=r7p}
 C {opin.sym} 520 -50 0 0 {name=p16 lab=r7n}
 C {iopin.sym} -200 300 0 0 {name=p17 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rp1 w=2e-6 l=55.949e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 240 50 0 0 {name=Rn1 w=2e-6 l=55.949e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rp1 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 50 0 0 {name=Rn1 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=Rp2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 240 -150 0 0 {name=Rn2 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=Rp3 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
@@ -35,8 +35,8 @@ C {sg13g2_pr/rppd.sym} 0 -1000 0 0 {name=Rp6 w=2e-6 l=7.469e-6 model=rppd body=v
 C {sg13g2_pr/rppd.sym} 240 -950 0 0 {name=Rn6 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=Rp7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 240 -1150 0 0 {name=Rn7 w=2e-6 l=7.469e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 0 -1400 0 0 {name=Rp8 w=2e-6 l=55.949e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 240 -1350 0 0 {name=Rn8 w=2e-6 l=55.949e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -1400 0 0 {name=Rp8 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 240 -1350 0 0 {name=Rn8 w=2e-6 l=58.706e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 N 0 30 0 200 {lab=refn}
 N 0 -170 0 -30 {lab=r1p}
 N 0 -100 520 -100 {lab=r1p}
@@ -71,7 +71,7 @@ N 240 -1250 520 -1250 {lab=r1n}
 N 240 -1380 240 -1500 {lab=refp}
 N -200 -1500 240 -1500 {lab=refp}
 N -200 200 240 200 {lab=refn}
-T {end segments 55.949 um: refp - refn less six taps, the outer taps at 3 G LSB} 20 40 0 0 0.2 0.2 {}
+T {end segments 58.706 um: refp - refn less six taps, the outer taps at 3 G LSB} 20 40 0 0 0.2 0.2 {}
 T {tap segments 7.469 um (1 kOhm): one step is G LSB / 2 a string} 20 -540 0 0 0.2 0.2 {}
 T {p string} -20 -1580 0 0 0.2 0.2 {}
 T {n string, half a tap lower} 200 -1580 0 0 0.2 0.2 {}

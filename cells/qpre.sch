@@ -20,7 +20,9 @@ C {sg13g2_pr/rppd.sym} -880 -500 0 0 {name=Rvc w=1e-6 l=155.43e-6 model=rppd bod
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -300 0 0 {name=Mb4 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -450 0 0 {name=Mr4 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -150 0 0 {name=Mr3 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 0 0 0 {name=M1p l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 150 0 0 {name=Mr1 l=0.5u w=1.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 300 0 0 {name=Mr2 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 0 0 0 {name=M1p l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -450 0 0 {name=Mfp l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -250 0 0 {name=Mcp l=0.5u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=Mkp l=2u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -28,7 +30,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=M3p l=0.3u w=46u ng=8 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 300 0 0 {name=M5p l=0.3u w=138u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 150 0 0 {name=Mqp l=0.5u w=120u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -130 -450 0 0 {name=Rvp w=2e-6 l=8.901e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 1 {name=M1n l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 1 {name=M1n l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 1 {name=Mfn l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 1 {name=Mcn l=0.5u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 1 {name=Mkn l=2u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -36,8 +38,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 1 {name=M3n l=0.3u w=46u ng=8 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 300 0 1 {name=M5n l=0.3u w=138u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 1 {name=Mqn l=0.5u w=120u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 130 -450 0 0 {name=Rvn w=2e-6 l=8.901e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -60 100 3 0 {name=Rsa w=2e-6 l=4.915e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 100 3 0 {name=Rsb w=2e-6 l=4.915e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 3 0 {name=Rs w=2e-6 l=10.101e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -60 -300 3 0 {name=Rlp w=2e-6 l=11.223e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 60 -300 3 0 {name=Rln w=2e-6 l=11.223e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=Mca l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,53 +48,56 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=Mcd l=0.5u w=8u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 1 {name=Mce l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1350 -150 0 0 {name=Cpc model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1460 -80 0 1 {name=n1 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -680 -100 0 1 {name=n2 sig_type=std_logic lab=xc}
-C {lab_pin.sym} -1140 300 0 0 {name=n3 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -940 300 0 0 {name=n4 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -740 -450 0 0 {name=n5 sig_type=std_logic lab=pb}
-C {lab_wire.sym} -1080 100 0 0 {name=l6 sig_type=std_logic lab=pb}
-C {lab_wire.sym} -880 100 0 0 {name=l7 sig_type=std_logic lab=vc}
-C {lab_wire.sym} -680 -300 0 0 {name=l8 sig_type=std_logic lab=vq}
-C {lab_pin.sym} -660 -150 0 1 {name=n9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -860 -300 0 1 {name=n10 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} -480 -200 0 0 {name=l11 sig_type=std_logic lab=fp}
-C {lab_wire.sym} -280 0 0 0 {name=l12 sig_type=std_logic lab=dp}
-C {lab_wire.sym} -480 60 0 0 {name=l13 sig_type=std_logic lab=xp}
-C {lab_wire.sym} -130 230 0 0 {name=l14 sig_type=std_logic lab=qp}
-C {lab_wire.sym} -130 -120 0 0 {name=l15 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -500 -450 0 0 {name=n16 sig_type=std_logic lab=pc}
-C {lab_pin.sym} -300 -250 0 0 {name=n17 sig_type=std_logic lab=vc}
-C {lab_pin.sym} -300 300 0 0 {name=n18 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -500 200 0 0 {name=n19 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -150 300 0 0 {name=n20 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -150 150 0 0 {name=n21 sig_type=std_logic lab=vq}
-C {lab_pin.sym} -460 0 0 1 {name=n22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -110 150 0 1 {name=n23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -260 -250 0 1 {name=n24 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 480 -200 0 0 {name=l25 sig_type=std_logic lab=fn}
-C {lab_wire.sym} 280 0 0 0 {name=l26 sig_type=std_logic lab=dn}
-C {lab_wire.sym} 480 60 0 0 {name=l27 sig_type=std_logic lab=xn}
-C {lab_wire.sym} 130 230 0 0 {name=l28 sig_type=std_logic lab=qn}
-C {lab_wire.sym} 130 -120 0 0 {name=l29 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 500 -450 0 1 {name=n30 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 300 -250 0 1 {name=n31 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 300 300 0 1 {name=n32 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 500 200 0 1 {name=n33 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 150 300 0 1 {name=n34 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 150 150 0 1 {name=n35 sig_type=std_logic lab=vq}
-C {lab_pin.sym} 460 0 0 0 {name=n36 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 110 150 0 0 {name=n37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 -250 0 0 {name=n38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 60 0 1 {name=n39 sig_type=std_logic lab=xc}
-C {lab_wire.sym} 0 -300 0 0 {name=l40 sig_type=std_logic lab=ctr}
-C {lab_wire.sym} 920 -20 0 0 {name=l41 sig_type=std_logic lab=pcd}
-C {lab_wire.sym} 1180 40 0 0 {name=l42 sig_type=std_logic lab=pc}
-C {lab_wire.sym} 1000 230 0 0 {name=l43 sig_type=std_logic lab=tc}
-C {lab_pin.sym} 860 150 0 0 {name=n44 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 1240 150 0 1 {name=n45 sig_type=std_logic lab=ctr}
-C {lab_pin.sym} 1010 300 0 0 {name=n46 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 940 150 0 1 {name=n47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 150 0 0 {name=n48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 100 0 1 {name=n2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -840 150 0 0 {name=n3 sig_type=std_logic lab=cm}
+C {lab_wire.sym} -680 60 0 0 {name=l4 sig_type=std_logic lab=r}
+C {lab_pin.sym} -1140 300 0 0 {name=n5 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -940 300 0 0 {name=n6 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -740 300 0 0 {name=n7 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -740 -450 0 0 {name=n8 sig_type=std_logic lab=pb}
+C {lab_wire.sym} -1080 100 0 0 {name=l9 sig_type=std_logic lab=pb}
+C {lab_wire.sym} -880 100 0 0 {name=l10 sig_type=std_logic lab=vc}
+C {lab_wire.sym} -680 -300 0 0 {name=l11 sig_type=std_logic lab=vq}
+C {lab_pin.sym} -760 150 0 1 {name=n12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -660 -150 0 1 {name=n13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -860 -300 0 1 {name=n14 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -480 -200 0 0 {name=l15 sig_type=std_logic lab=fp}
+C {lab_wire.sym} -280 0 0 0 {name=l16 sig_type=std_logic lab=dp}
+C {lab_wire.sym} -480 60 0 0 {name=l17 sig_type=std_logic lab=xp}
+C {lab_wire.sym} -130 230 0 0 {name=l18 sig_type=std_logic lab=qp}
+C {lab_wire.sym} -130 -120 0 0 {name=l19 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -500 -450 0 0 {name=n20 sig_type=std_logic lab=pc}
+C {lab_pin.sym} -300 -250 0 0 {name=n21 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -300 300 0 0 {name=n22 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -500 200 0 0 {name=n23 sig_type=std_logic lab=dp}
+C {lab_pin.sym} -150 300 0 0 {name=n24 sig_type=std_logic lab=dp}
+C {lab_pin.sym} -150 150 0 0 {name=n25 sig_type=std_logic lab=vq}
+C {lab_pin.sym} -460 0 0 1 {name=n26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -110 150 0 1 {name=n27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -260 -250 0 1 {name=n28 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 480 -200 0 0 {name=l29 sig_type=std_logic lab=fn}
+C {lab_wire.sym} 280 0 0 0 {name=l30 sig_type=std_logic lab=dn}
+C {lab_wire.sym} 480 60 0 0 {name=l31 sig_type=std_logic lab=xn}
+C {lab_wire.sym} 130 230 0 0 {name=l32 sig_type=std_logic lab=qn}
+C {lab_wire.sym} 130 -120 0 0 {name=l33 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 500 -450 0 1 {name=n34 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 300 -250 0 1 {name=n35 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 300 300 0 1 {name=n36 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 500 200 0 1 {name=n37 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 150 300 0 1 {name=n38 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 150 150 0 1 {name=n39 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 460 0 0 0 {name=n40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 110 150 0 0 {name=n41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 -250 0 0 {name=n42 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 0 -300 0 0 {name=l43 sig_type=std_logic lab=ctr}
+C {lab_wire.sym} 920 -20 0 0 {name=l44 sig_type=std_logic lab=pcd}
+C {lab_wire.sym} 1180 40 0 0 {name=l45 sig_type=std_logic lab=pc}
+C {lab_wire.sym} 1000 230 0 0 {name=l46 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 860 150 0 0 {name=n47 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 1240 150 0 1 {name=n48 sig_type=std_logic lab=ctr}
+C {lab_pin.sym} 1010 300 0 0 {name=n49 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 940 150 0 1 {name=n50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 150 0 0 {name=n51 sig_type=std_logic lab=vss}
 N -1500 -80 -1460 -80 {lab=cm}
 N -1500 220 -1280 220 {lab=ib}
 N -1280 220 -1280 270 {lab=ib}
@@ -113,9 +117,14 @@ N -680 -420 -680 -180 {lab=vq}
 N -720 -150 -740 -150 {lab=vq}
 N -740 -150 -740 -200 {lab=vq}
 N -740 -200 -680 -200 {lab=vq}
-N -680 -120 -680 -100 {lab=xc}
+N -680 -120 -680 270 {lab=r}
+N -780 180 -740 220 {lab=r}
+N -740 220 -680 220 {lab=r}
+N -780 120 -780 100 {lab=vdd}
+N -820 150 -840 150 {lab=cm}
 N -1120 300 -1140 300 {lab=ib}
 N -920 300 -940 300 {lab=ib}
+N -720 300 -740 300 {lab=ib}
 N -720 -450 -740 -450 {lab=pb}
 N -1280 300 -1280 330 {lab=b}
 N -1280 330 -1280 520 {lab=rail}
@@ -123,6 +132,9 @@ N -1080 300 -1080 330 {lab=b}
 N -1080 330 -1080 520 {lab=rail}
 N -880 300 -880 330 {lab=b}
 N -880 330 -880 520 {lab=rail}
+N -680 300 -680 330 {lab=b}
+N -680 330 -680 520 {lab=rail}
+N -780 150 -760 150 {lab=vss}
 N -680 -150 -660 -150 {lab=vss}
 N -1080 -450 -1080 -480 {lab=b}
 N -1080 -480 -1080 -600 {lab=rail}
@@ -184,10 +196,8 @@ N -1500 0 -520 0 {lab=inp}
 N -1500 440 560 440 {lab=inn}
 N 560 440 560 0 {lab=inn}
 N 560 0 520 0 {lab=inn}
-N -480 100 -90 100 {lab=xp}
-N -30 100 30 100 {lab=xc}
-N 90 100 480 100 {lab=xn}
-N 0 100 0 60 {lab=xc}
+N -480 100 -30 100 {lab=xp}
+N 30 100 480 100 {lab=xn}
 N -130 -300 -90 -300 {lab=outp}
 N -30 -300 30 -300 {lab=ctr}
 N 90 -300 130 -300 {lab=outn}
@@ -230,16 +240,18 @@ T {10 uA through the fold bias} -960 400 0 0 0.2 0.2 {}
 T {40 kOhm: fold node 0.4 V under vdd} -860 -560 0 0 0.2 0.2 {}
 T {diode at the fold cascode density} -1060 -230 0 0 0.2 0.2 {}
 T {10 uA into the diode} -660 -390 0 0 0.2 0.2 {}
-T {diode at the output cascode density, its source on the centre of R_S} -670 -120 0 0 0.2 0.2 {}
+T {diode at the output cascode density} -670 -120 0 0 0.2 0.2 {}
+T {follower copy: cascode 60 mV under x} -860 80 0 0 0.2 0.2 {}
+T {20 uA for the copy and the diode} -680 380 0 0 0.2 0.2 {}
 T {follower, 170 uA: small gate on the summing node} -760 -40 0 0 0.2 0.2 {}
 T {follower and fold current, set by the cmfb} -460 -560 0 0 0.2 0.2 {}
 T {fold cascode, 100 uA} -440 -200 0 0 0.2 0.2 {}
 T {100 uA fold sink: its pole at f well above the loop} -460 380 0 0 0.2 0.2 {}
 T {shunt: follower current less the degeneration current} -470 245 0 0 0.2 0.2 {}
 T {3x copy of the shunt current} -240 400 0 0 0.2 0.2 {}
-T {cascode: mirror drain at the shunt drain} -240 60 0 0 0.2 0.2 {}
+T {cascode: mirror drain near x} -240 60 0 0 0.2 0.2 {}
 T {1.19 kOhm to vdd carries the output current} -110 -400 0 0 0.2 0.2 {}
-T {R_S 1.34 kOhm in two halves: 5 LSB steers 45 % of the shunt current} -200 130 0 0 0.2 0.2 {}
+T {R_S 1.34 kOhm: 5 LSB steers 45 % of the shunt current} -160 130 0 0 0.2 0.2 {}
 T {1.49 kOhm halves: R_v || R_L = 660 Ohm, gain 2.5} -200 -260 0 0 0.2 0.2 {}
 T {cmfb pair} 800 90 0 0 0.2 0.2 {}
 T {20 uA cmfb tail} 1090 330 0 0 0.2 0.2 {}
