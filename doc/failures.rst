@@ -301,7 +301,8 @@ schematic.
    source was cut to 30 um and the fold current raised to 100 uA, which moves
    that pole well above the loop, and the shunt-gate capacitors were then
    removed (pm_quantizer 62.0, 70.3 and 59.0 degrees, no encirclement). The
-   preamplifier gain was lowered from 2.94 to 2.54 (R_L 1.99 to 1.49 kOhm),
+   followers went to L = 0.3 um, the preamplifier gain was lowered from 2.94
+   to 2.54 (R_L 1.99 to 1.49 kOhm),
    the comparator pairs went from L = 1 um to 0.5 um at the same width, and
    the stage was scaled to 2.25 kOhm halves, a 4.33 kOhm load and 52 uA
    tails, which keeps each pair linear to 1.5 times the outer tap. The delay
@@ -322,6 +323,35 @@ as fast as that loop closes (0.044 T at tt), and the output pole into seven
 stage inputs adds 0.026 T. At most 0.10 T in all needs a preamplifier with a
 single pole at its output, or a stage without a separate load pole, which is
 a change of architecture. The row stays pending with its best figure.
+
+Preamplifier gain against the input common mode
+------------------------------------------------
+
+The row quantizer_thresholds_cm moves the summing node's common mode to 0.54
+and 0.66 V. The follower sources, and with them the shunt drains, follow the
+input common mode, while the mirror drains are held by a cascode biased from
+the ladder midpoint. The L = 0.3 um mirror then copies with a ratio that moves
+with the input: at slow_cold 3.16 at 0.54 V and 2.83 at 0.66 V, a small-signal
+gain of 2.70 and 2.40 against 2.51 at 0.6 V. Three attempts are recorded, all
+schematic.
+
+1. The revised quantizer as first merged: 0.293 LSB at slow_cold, 0.54 V.
+2. The quantizer with the shorter front-end delay (quantizer_cm bench):
+   0.213 and 0.121 LSB at tt, 0.291 and 0.285 at slow_cold, 0.122 and 0.121
+   at fast_hot (0.54 and 0.66 V). The other rows are met with this circuit,
+   which is the one kept.
+3. The cascode bias taken from the input common mode, once from the centre of
+   a split R_S and once from a follower copy with one half on each input. At
+   slow_cold the gain held within 2.2 % and 0.6 % over 0.54 to 0.66 V
+   (small-signal runs). In both, the loop gain of the follower's common-mode
+   loop rose in phase from 100 kHz and stab_quantizer counted two
+   encirclements at tt, so no margin could be claimed. The path from the
+   follower sources to the cascode gates closes a second common-mode loop
+   through the output and the CMFB that the follower break does not open.
+
+The next step is a cascode bias that follows the input common mode only below
+the common-mode loop's crossover, or shunt and mirror devices long enough that
+their drain voltages no longer set the ratio, at the cost of delay.
 
 Comparator memory from the SR latch
 -----------------------------------
