@@ -310,7 +310,9 @@ schematic.
    coefficients are set for 0.56 + 0.1675 T. Shortening the shunt and mirror to L = 0.15 or 0.2 um
    saved another 0.02 T but spread the gain by 7 % over the corners and gave
    the common-mode follower loop four encirclements at fast_hot, so it was
-   not kept.
+   not kept. The cost is offset: comp_offset at tt gives sigma 0.20 to
+   0.28 LSB against 0.11 to 0.19 before, because the gain ahead of the latch
+   fell from 2.8 to 2.2 and the pairs' gate area halved.
 3. A common-gate cascode at each stage output, biased at 0.85 V, with the
    gain lowered to 2.17 and the stage scaled to match (small-signal first
    moment only): 0.145 T at tt and 0.158 at fast_hot. The load capacitance
