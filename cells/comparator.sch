@@ -29,10 +29,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Mt2 l=2u w=42u ng=6 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=Ml1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=Ml2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 280 0 0 {name=Ml0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Ml3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=Ml4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -320 0 0 {name=Ml5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -320 0 0 {name=Ml6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Ml3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=Ml4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -320 0 0 {name=Ml5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -320 0 0 {name=Ml6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -320 0 0 {name=Mr1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=Mr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -320 0 0 {name=Mr3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -273,8 +273,7 @@ T {52 uA tail of the signal pair} 60 360 0 0 0.2 0.2 {}
 T {52 uA tail of the reference pair} 640 360 0 0 0.2 0.2 {}
 T {latch input pair: 4 um2} 1140 120 0 0 0.2 0.2 {}
 T {clocked tail} 1290 300 0 0 0.2 0.2 {}
-T {regeneration pair} 1460 -90 0 0 0.2 0.2 {}
-T {regeneration pair} 1460 -330 0 0 0.2 0.2 {}
+T {regeneration pairs at 2 um2: their offset reaches the summing node divided by only 2.2} 1460 -90 0 0 0.2 0.2 {}
 T {resets, minimum size} 1600 -420 0 0 0.2 0.2 {}
 T {buffers: the latch nodes see a load that does not hang on q} 1980 -220 0 0 0.2 0.2 {}
 T {nor sr latch, minimum size} 2260 -420 0 0 0.2 0.2 {}
