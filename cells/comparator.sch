@@ -33,10 +33,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Ml3 l=0.5u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=Ml4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -320 0 0 {name=Ml5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -320 0 0 {name=Ml6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -320 0 0 {name=Mr1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=Mr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -320 0 0 {name=Mr3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=Mr4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -320 0 0 {name=Mr1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1690 -320 0 0 {name=Mr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -320 0 0 {name=Mr3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -320 0 0 {name=Mr4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -140 0 0 {name=Mi1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -20 0 0 {name=Mi2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=Mi3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -76,14 +76,14 @@ C {lab_wire.sym} 1120 -180 0 0 {name=l24 sig_type=std_logic lab=xl}
 C {lab_wire.sym} 1420 -180 0 0 {name=l25 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1140 -100 0 1 {name=n26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 -100 0 1 {name=n27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 -320 0 0 {name=n28 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1620 -250 0 1 {name=n29 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1660 -320 0 0 {name=n30 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1720 -250 0 1 {name=n31 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1760 -320 0 0 {name=n32 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1820 -250 0 1 {name=n33 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 1860 -320 0 0 {name=n34 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1920 -250 0 1 {name=n35 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1520 -320 0 0 {name=n28 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1580 -250 0 1 {name=n29 sig_type=std_logic lab=da}
+C {lab_pin.sym} 1650 -320 0 0 {name=n30 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1710 -250 0 1 {name=n31 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1780 -320 0 0 {name=n32 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1840 -250 0 1 {name=n33 sig_type=std_logic lab=xl}
+C {lab_pin.sym} 1910 -320 0 0 {name=n34 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1970 -250 0 1 {name=n35 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 2120 -190 0 1 {name=n36 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 2120 30 0 1 {name=n37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 150 0 1 {name=n38 sig_type=std_logic lab=vddd}
@@ -190,22 +190,22 @@ N 1380 -320 1350 -320 {lab=xl}
 N 1350 -320 1350 -100 {lab=xl}
 N 1350 -100 1380 -100 {lab=xl}
 N 1350 -250 1120 -250 {lab=xl}
-N 1620 -320 1620 -350 {lab=b}
-N 1620 -350 1620 -500 {lab=vddd}
-N 1580 -320 1560 -320 {lab=clk}
-N 1620 -290 1620 -250 {lab=da}
-N 1720 -320 1720 -350 {lab=b}
-N 1720 -350 1720 -500 {lab=vddd}
-N 1680 -320 1660 -320 {lab=clk}
-N 1720 -290 1720 -250 {lab=db}
-N 1820 -320 1820 -350 {lab=b}
-N 1820 -350 1820 -500 {lab=vddd}
-N 1780 -320 1760 -320 {lab=clk}
-N 1820 -290 1820 -250 {lab=xl}
-N 1920 -320 1920 -350 {lab=b}
-N 1920 -350 1920 -500 {lab=vddd}
-N 1880 -320 1860 -320 {lab=clk}
-N 1920 -290 1920 -250 {lab=xr}
+N 1580 -320 1580 -350 {lab=b}
+N 1580 -350 1580 -500 {lab=vddd}
+N 1540 -320 1520 -320 {lab=clk}
+N 1580 -290 1580 -250 {lab=da}
+N 1710 -320 1710 -350 {lab=b}
+N 1710 -350 1710 -500 {lab=vddd}
+N 1670 -320 1650 -320 {lab=clk}
+N 1710 -290 1710 -250 {lab=db}
+N 1840 -320 1840 -350 {lab=b}
+N 1840 -350 1840 -500 {lab=vddd}
+N 1800 -320 1780 -320 {lab=clk}
+N 1840 -290 1840 -250 {lab=xl}
+N 1970 -320 1970 -350 {lab=b}
+N 1970 -350 1970 -500 {lab=vddd}
+N 1930 -320 1910 -320 {lab=clk}
+N 1970 -290 1970 -250 {lab=xr}
 N 2120 -110 2120 -50 {lab=sl}
 N 2080 -140 2060 -140 {lab=xl}
 N 2060 -140 2060 -20 {lab=xl}
@@ -271,8 +271,8 @@ T {load, n side} 620 -320 0 0 0.2 0.2 {}
 T {2.25 kOhm halves: each pair linear to 1.5 times the outer tap} 760 90 0 0 0.2 0.2 {}
 T {52 uA tail of the signal pair} 60 360 0 0 0.2 0.2 {}
 T {52 uA tail of the reference pair} 640 360 0 0 0.2 0.2 {}
-T {latch input pair: 4 um2} 1140 120 0 0 0.2 0.2 {}
-T {clocked tail} 1290 300 0 0 0.2 0.2 {}
+T {latch input pair: 4 um2} 1140 150 0 0 0.2 0.2 {}
+T {clocked tail} 1290 330 0 0 0.2 0.2 {}
 T {regeneration pairs at 2 um2: their offset reaches the summing node divided by only 2.2} 1460 -90 0 0 0.2 0.2 {}
 T {resets, minimum size} 1600 -420 0 0 0.2 0.2 {}
 T {buffers: the latch nodes see a load that does not hang on q} 1980 -220 0 0 0.2 0.2 {}
