@@ -312,7 +312,9 @@ schematic.
    the common-mode follower loop four encirclements at fast_hot, so it was
    not kept. The cost is offset: comp_offset at tt gives sigma 0.20 to
    0.28 LSB against 0.11 to 0.19 before, because the gain ahead of the latch
-   fell from 2.8 to 2.2 and the pairs' gate area halved.
+   fell from 2.8 to 2.2 and the pairs' gate area halved. Regeneration pairs
+   of 4/0.5 um in place of 2/0.3 um, which load only the latch's own nodes,
+   bring it to 0.17 to 0.23 LSB.
 3. A common-gate cascode at each stage output, biased at 0.85 V, with the
    gain lowered to 2.17 and the stage scaled to match (small-signal first
    moment only): 0.145 T at tt and 0.158 at fast_hot. The load capacitance
