@@ -302,19 +302,19 @@ schematic.
    that pole well above the loop, and the shunt-gate capacitors were then
    removed (pm_quantizer 62.0, 70.3 and 59.0 degrees, no encirclement). The
    followers went to L = 0.3 um, the preamplifier gain was lowered from 2.94
-   to 2.54 (R_L 1.99 to 1.49 kOhm),
-   the comparator pairs went from L = 1 um to 0.5 um at the same width, and
-   the stage was scaled to 2.25 kOhm halves, a 4.33 kOhm load and 52 uA
-   tails, which keeps each pair linear to 1.5 times the outer tap. The delay
-   fell to 0.167 T at tt, 0.168 at slow_cold and 0.180 at fast_hot, and the
-   coefficients are set for 0.56 + 0.1675 T. Shortening the shunt and mirror to L = 0.15 or 0.2 um
-   saved another 0.02 T but spread the gain by 7 % over the corners and gave
-   the common-mode follower loop four encirclements at fast_hot, so it was
-   not kept. The cost is offset: comp_offset at tt gives sigma 0.20 to
-   0.28 LSB against 0.11 to 0.19 before, because the gain ahead of the latch
-   fell from 2.8 to 2.2 and the pairs' gate area halved. Regeneration pairs
-   of 4/0.5 um in place of 2/0.3 um, which load only the latch's own nodes,
-   bring it to 0.17 to 0.23 LSB.
+   to 2.54 (R_L 1.99 to 1.49 kOhm), the comparator pairs went from L = 1 um to
+   0.5 um at the same width, and the stage was scaled to 2.25 kOhm halves, a
+   4.33 kOhm load and 52 uA tails, which keeps each pair linear to 1.5 times
+   the outer tap. The delay fell to 0.167 T at tt, 0.168 at slow_cold and
+   0.180 at fast_hot, and the coefficients are set for 0.56 + 0.1675 T.
+   Shortening the shunt and mirror to L = 0.15 or 0.2 um saved another 0.02 T
+   but spread the gain by 7 % over the corners and gave the common-mode
+   follower loop four encirclements at fast_hot, so it was not kept. The cost
+   is offset: comp_offset at tt gives sigma 0.20 to 0.28 LSB against 0.11 to
+   0.19 before, because the gain ahead of the latch fell from 2.8 to 2.2 and
+   the pairs' gate area halved. Regeneration pairs of 4/0.5 um in place of
+   2/0.3 um, which load only the latch's own nodes, bring it to 0.17 to 0.23
+   LSB.
 3. A common-gate cascode at each stage output, biased at 0.85 V, with the
    gain lowered to 2.17 and the stage scaled to match (small-signal first
    moment only): 0.145 T at tt and 0.158 at fast_hot. The load capacitance
@@ -342,8 +342,7 @@ schematic.
 1. The revised quantizer as first merged: 0.293 LSB at slow_cold, 0.54 V.
 2. The quantizer with the shorter front-end delay (quantizer_cm bench):
    0.213 and 0.121 LSB at tt, 0.291 and 0.285 at slow_cold, 0.122 and 0.121
-   at fast_hot (0.54 and 0.66 V). The other rows are met with this circuit,
-   which is the one kept.
+   at fast_hot (0.54 and 0.66 V). This circuit is the one kept.
 3. The cascode bias taken from the input common mode, once from the centre of
    a split R_S and once from a follower copy with one half on each input. At
    slow_cold the gain held within 2.2 % and 0.6 % over 0.54 to 0.66 V
