@@ -15,9 +15,9 @@ vhi hi 0 {vddd}
 vcmin cmin 0 pwl(0 0.6 50n 0.6 51n 0.65)
 
 xs0 inp0 inn0 diff cmin frontend_source
-x0 inp0 inn0 g1p0 g1n0 g1p0 g1n0 x1p0 x1n0 g2p0 g2n0 g2p0 g2n0 x2p0 x2n0 lo lo lo vdd vdd vdd vddd 0 frontend
+x0 inp0 inn0 g1p0 g1n0 g1p0 g1n0 x1p0 x1n0 x1p0 x1n0 g2p0 g2n0 g2p0 g2n0 x2p0 x2n0 x2p0 x2n0 lo lo lo vdd vdd vdd vddd 0 frontend
 xs7 inp7 inn7 diff cmin frontend_source
-x7 inp7 inn7 g1p7 g1n7 g1p7 g1n7 x1p7 x1n7 g2p7 g2n7 g2p7 g2n7 x2p7 x2n7 hi hi hi vdd vdd vdd vddd 0 frontend
+x7 inp7 inn7 g1p7 g1n7 g1p7 g1n7 x1p7 x1n7 x1p7 x1n7 g2p7 g2n7 g2p7 g2n7 x2p7 x2n7 x2p7 x2n7 hi hi hi vdd vdd vdd vddd 0 frontend
 
 .control
 set wr_singlescale

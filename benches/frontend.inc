@@ -1,8 +1,9 @@
 * integrators 1 and 2 as they sit in the modulator, with the DAC at mid code 0001111 and the
-* summer as the next stage; both opamps' inputs are ports so that a bench can open either loop, and
-* each opamp has a supply pin of its own (vdd1, vdd2) so that a bench can measure its current
-.subckt frontend inp inn a1p a1n g1p g1n x1p x1n a2p a2n g2p g2n x2p x2n trim0 trim1 trim2
-+ vdd vdd1 vdd2 vddd vss params: ramp=0 hold=1
+* summer as the next stage. Each opamp's input and output pins are ports of their own (a, o) beside the
+* nodes of its network (g, x), so that a bench can open either loop at either end, and each opamp has a
+* supply pin of its own (vdd1, vdd2) so that a bench can measure its current.
+.subckt frontend inp inn a1p a1n g1p g1n o1p o1n x1p x1n a2p a2n g2p g2n o2p o2n x2p x2n
++ trim0 trim1 trim2 vdd vdd1 vdd2 vddd vss params: ramp=0 hold=1
 
 * references and bias current, one set for every copy; ramp=1 brings them up from zero over 1 us
 vrefp refps vss dc 0.85 pwl(0 {0.85 * (1 - ramp)} 1u 0.85)
@@ -15,14 +16,16 @@ xqload ibq ibq vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * integrator 1 and the DAC
 xnet1 inp inn g1p g1n x1p x1n trim0 trim1 trim2 vss integrator1_network
-xamp1 a1p a1n x1p x1n vcm ibo1 vdd1 vss opamp1
+xsense1 x1p x1n cm1 vss cm_sense
+xamp1 a1p a1n o1p o1n cm1 vcm ibo1 vdd1 vss opamp1
 xdac dhi dhi dhi dhi dlo dlo dlo g1p g1n refp refn ibd vdd vddd vss dac
 rdhi vddd dhi 50
 rdlo vss dlo 50
 
 * integrator 2, feed-in crossed (b2 = -0.1)
 xnet2 x1p x1n inn inp g2p g2n x2p x2n trim0 trim1 trim2 vss integrator2_network
-xamp2 a2p a2n x2p x2n vcm ibo2 vdd2 vss opamp2
+xsense2 x2p x2n cm2 vss cm_sense
+xamp2 a2p a2n o2p o2n cm2 vcm ibo2 vdd2 vss opamp2
 
 * summer at mid code, preamplifier input estimated
 xsum inp inn x1p x1n x2p x2n refp refp refp refp refn refn refn refn refn refn refn refp refp refp

@@ -9,7 +9,8 @@ vsig sig 0 dc 0 ac 1
 
 * opamp1 into R2, the summer c1 path and its feedback bank
 iib1 vbias ib1 10u
-x1 i1p i1n o1p o1n vcm ib1 vdd1 0 opamp1
+x1 i1p i1n o1p o1n cm1 vcm ib1 vdd1 0 opamp1
+xc1 o1p o1n cm1 0 cm_sense
 xa1 o1p a1 0 rsil w=1u l=144.4u m=1 b=0
 xa2 a1 a2 0 rsil w=1u l=144.4u m=1 b=0
 xa3 a2 mid 0 rsil w=1u l=144.4u m=1 b=0
@@ -31,7 +32,8 @@ cg1n g1n 0 400f
 
 * opamp2 into the summer c2 path and its feedback bank
 iib2 vbias ib2 10u
-x2 i2p i2n o2p o2n vcm ib2 vdd2 0 opamp2
+x2 i2p i2n o2p o2n cm2 vcm ib2 vdd2 0 opamp2
+xc2 o2p o2n cm2 0 cm_sense
 xb3 o2p s2p 0 rppd w=1u l=28.75u m=1 b=0
 xb4 o2n s2n 0 rppd w=1u l=28.75u m=1 b=0
 cs2p s2p 0 150f

@@ -9,7 +9,7 @@ vddd vddd 0 {vddd}
 vdiff diff 0 {0.5/7}
 vcmin cmin 0 0.6
 xsrc inp inn diff cmin frontend_source
-xfe inp inn g1p g1n g1p g1n x1p x1n g2p g2n g2p g2n x2p x2n t0 t1 t2 vdd vdd vdd vddd 0 frontend
+xfe inp inn g1p g1n g1p g1n x1p x1n x1p x1n g2p g2n g2p g2n x2p x2n x2p x2n t0 t1 t2 vdd vdd vdd vddd 0 frontend
 
 * trim code 3, static
 vt0 t0 0 {vddd}
@@ -29,7 +29,7 @@ let x2d = 1000 * (v(x2p) - v(x2n))
 echo "input offset $offset V leaves x1 at $&x1d mV and x2 at $&x2d mV"
 
 * opamp1
-let opamp1_margin = vector(28)
+let opamp1_margin = vector(29)
 let opamp1_margin[0] = @n.xfe.xamp1.xm1.nsg13_lv_nmos[vds] - @n.xfe.xamp1.xm1.nsg13_lv_nmos[vdss]
 let opamp1_margin[1] = @n.xfe.xamp1.xm2.nsg13_lv_nmos[vds] - @n.xfe.xamp1.xm2.nsg13_lv_nmos[vdss]
 let opamp1_margin[2] = @n.xfe.xamp1.xm3.nsg13_lv_nmos[vds] - @n.xfe.xamp1.xm3.nsg13_lv_nmos[vdss]
@@ -58,12 +58,13 @@ let opamp1_margin[24] = @n.xfe.xamp1.xm25.nsg13_lv_pmos[vds] - @n.xfe.xamp1.xm25
 let opamp1_margin[25] = @n.xfe.xamp1.xm26.nsg13_lv_nmos[vds] - @n.xfe.xamp1.xm26.nsg13_lv_nmos[vdss]
 let opamp1_margin[26] = @n.xfe.xamp1.xm27.nsg13_lv_nmos[vds] - @n.xfe.xamp1.xm27.nsg13_lv_nmos[vdss]
 let opamp1_margin[27] = @n.xfe.xamp1.xm28.nsg13_lv_pmos[vds] - @n.xfe.xamp1.xm28.nsg13_lv_pmos[vdss]
+let opamp1_margin[28] = @n.xfe.xamp1.xm29.nsg13_lv_nmos[vds] - @n.xfe.xamp1.xm29.nsg13_lv_nmos[vdss]
 let opamp1_mv = 1000 * opamp1_margin
 let opamp1_worst = vecmin(opamp1_mv)
-echo "opamp1 Vds - Vdsat, M1 to M28 in mV:"
+echo "opamp1 Vds - Vdsat, M1 to M29 in mV:"
 print opamp1_mv
 * opamp2
-let opamp2_margin = vector(28)
+let opamp2_margin = vector(29)
 let opamp2_margin[0] = @n.xfe.xamp2.xm1.nsg13_lv_nmos[vds] - @n.xfe.xamp2.xm1.nsg13_lv_nmos[vdss]
 let opamp2_margin[1] = @n.xfe.xamp2.xm2.nsg13_lv_nmos[vds] - @n.xfe.xamp2.xm2.nsg13_lv_nmos[vdss]
 let opamp2_margin[2] = @n.xfe.xamp2.xm3.nsg13_lv_nmos[vds] - @n.xfe.xamp2.xm3.nsg13_lv_nmos[vdss]
@@ -92,9 +93,10 @@ let opamp2_margin[24] = @n.xfe.xamp2.xm25.nsg13_lv_pmos[vds] - @n.xfe.xamp2.xm25
 let opamp2_margin[25] = @n.xfe.xamp2.xm26.nsg13_lv_nmos[vds] - @n.xfe.xamp2.xm26.nsg13_lv_nmos[vdss]
 let opamp2_margin[26] = @n.xfe.xamp2.xm27.nsg13_lv_nmos[vds] - @n.xfe.xamp2.xm27.nsg13_lv_nmos[vdss]
 let opamp2_margin[27] = @n.xfe.xamp2.xm28.nsg13_lv_pmos[vds] - @n.xfe.xamp2.xm28.nsg13_lv_pmos[vdss]
+let opamp2_margin[28] = @n.xfe.xamp2.xm29.nsg13_lv_nmos[vds] - @n.xfe.xamp2.xm29.nsg13_lv_nmos[vdss]
 let opamp2_mv = 1000 * opamp2_margin
 let opamp2_worst = vecmin(opamp2_mv)
-echo "opamp2 Vds - Vdsat, M1 to M28 in mV:"
+echo "opamp2 Vds - Vdsat, M1 to M29 in mV:"
 print opamp2_mv
 
 let cm1_err = 1000 * abs(0.5 * (v(x1p) + v(x1n)) - 0.6)

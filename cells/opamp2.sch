@@ -4,59 +4,66 @@ K {}
 V {}
 S {}
 E {}
-N -1760 -480 1460 -480 {lab=vdd}
-N -1760 480 1460 480 {lab=vss}
-N -1640 380 -1640 410 {lab=vss}
-N -1640 410 -1640 480 {lab=vss}
-N -1760 300 -1680 300 {lab=ib}
-N -1680 300 -1640 300 {lab=ib}
-N -1640 300 -1640 350 {lab=ib}
-N -1680 380 -1680 300 {lab=ib}
-N -1520 -380 -1520 -410 {lab=vdd}
-N -1520 -410 -1520 -480 {lab=vdd}
-N -1520 380 -1520 410 {lab=vss}
-N -1520 410 -1520 480 {lab=vss}
-N -1520 -350 -1520 -300 {lab=vbp}
-N -1520 -300 -1520 -240 {lab=vbp}
-N -1520 -240 -1520 -100 {lab=vbp}
-N -1520 -100 -1520 350 {lab=vbp}
-N -1560 -380 -1560 -300 {lab=vbp}
-N -1560 -300 -1520 -300 {lab=vbp}
-N -1460 -420 -1460 -480 {lab=vdd}
-N -1460 -360 -1460 -240 {lab=vbp}
-N -1460 -240 -1520 -240 {lab=vbp}
-N -1340 -450 -1340 -480 {lab=vdd}
-N -1340 -390 -1340 -330 {lab=vbr}
-N -1340 -300 -1320 -300 {lab=vdd}
+N -1920 -480 1460 -480 {lab=vdd}
+N -1920 480 1460 480 {lab=vss}
+N -1800 380 -1800 410 {lab=vss}
+N -1800 410 -1800 480 {lab=vss}
+N -1920 300 -1840 300 {lab=ib}
+N -1840 300 -1800 300 {lab=ib}
+N -1800 300 -1800 350 {lab=ib}
+N -1840 380 -1840 300 {lab=ib}
+N -1680 -380 -1680 -410 {lab=vdd}
+N -1680 -410 -1680 -480 {lab=vdd}
+N -1680 380 -1680 410 {lab=vss}
+N -1680 410 -1680 480 {lab=vss}
+N -1680 -350 -1680 -300 {lab=vbp}
+N -1680 -300 -1680 -240 {lab=vbp}
+N -1680 -240 -1680 -100 {lab=vbp}
+N -1680 -100 -1680 350 {lab=vbp}
+N -1720 -380 -1720 -300 {lab=vbp}
+N -1720 -300 -1680 -300 {lab=vbp}
+N -1620 -420 -1620 -480 {lab=vdd}
+N -1620 -360 -1620 -240 {lab=vbp}
+N -1620 -240 -1680 -240 {lab=vbp}
+N -1500 -450 -1500 -480 {lab=vdd}
+N -1500 -390 -1500 -330 {lab=vbr}
+N -1500 -300 -1480 -300 {lab=vdd}
+N -1500 380 -1500 410 {lab=vss}
+N -1500 410 -1500 480 {lab=vss}
+N -1500 -270 -1500 -220 {lab=vbpc}
+N -1500 -220 -1500 -160 {lab=vbpc}
+N -1500 -160 -1500 -60 {lab=vbpc}
+N -1500 -60 -1500 350 {lab=vbpc}
+N -1540 -300 -1540 -220 {lab=vbpc}
+N -1540 -220 -1500 -220 {lab=vbpc}
+N -1420 -450 -1420 -480 {lab=vdd}
+N -1420 -390 -1420 -160 {lab=vbpc}
+N -1420 -160 -1500 -160 {lab=vbpc}
+N -1340 -380 -1340 -410 {lab=vdd}
+N -1340 -410 -1340 -480 {lab=vdd}
+N -1340 280 -1320 280 {lab=vss}
+N -1160 280 -1180 280 {lab=vss}
 N -1340 380 -1340 410 {lab=vss}
 N -1340 410 -1340 480 {lab=vss}
-N -1340 -270 -1340 -220 {lab=vbpc}
-N -1340 -220 -1340 -160 {lab=vbpc}
-N -1340 -160 -1340 -60 {lab=vbpc}
-N -1340 -60 -1340 350 {lab=vbpc}
-N -1380 -300 -1380 -220 {lab=vbpc}
-N -1380 -220 -1340 -220 {lab=vbpc}
-N -1260 -450 -1260 -480 {lab=vdd}
-N -1260 -390 -1260 -160 {lab=vbpc}
-N -1260 -160 -1340 -160 {lab=vbpc}
-N -1180 -380 -1180 -410 {lab=vdd}
-N -1180 -410 -1180 -480 {lab=vdd}
-N -1180 280 -1160 280 {lab=vss}
-N -1180 380 -1180 410 {lab=vss}
-N -1180 410 -1180 480 {lab=vss}
-N -1180 -350 -1180 -300 {lab=vbf}
-N -1180 -300 -1180 -120 {lab=vbf}
-N -1180 -120 -1180 0 {lab=vbf}
-N -1180 0 -1180 250 {lab=vbf}
-N -1220 -380 -1220 -300 {lab=vbf}
-N -1220 -300 -1180 -300 {lab=vbf}
-N -1180 310 -1180 350 {lab=nf}
-N -1120 -450 -1120 -480 {lab=vdd}
-N -1120 -390 -1120 -120 {lab=vbf}
-N -1120 -120 -1180 -120 {lab=vbf}
+N -1340 -350 -1340 -300 {lab=vbf}
+N -1340 -300 -1340 -120 {lab=vbf}
+N -1340 -120 -1340 0 {lab=vbf}
+N -1340 0 -1340 230 {lab=vbf}
+N -1340 230 -1340 250 {lab=vbf}
+N -1340 230 -1160 230 {lab=vbf}
+N -1160 230 -1160 250 {lab=vbf}
+N -1380 -380 -1380 -300 {lab=vbf}
+N -1380 -300 -1340 -300 {lab=vbf}
+N -1340 310 -1340 330 {lab=nf}
+N -1340 330 -1340 350 {lab=nf}
+N -1340 330 -1160 330 {lab=nf}
+N -1160 330 -1160 310 {lab=nf}
+N -1280 -450 -1280 -480 {lab=vdd}
+N -1280 -390 -1280 -120 {lab=vbf}
+N -1280 -120 -1340 -120 {lab=vbf}
 N -980 200 -960 200 {lab=vss}
 N -860 200 -840 200 {lab=vss}
-N -1100 200 -1020 200 {lab=inp}
+N -1260 200 -1020 200 {lab=inp}
 N -920 380 -920 410 {lab=vss}
 N -920 410 -920 480 {lab=vss}
 N -980 230 -980 290 {lab=tail}
@@ -126,29 +133,11 @@ N -20 340 100 340 {lab=outn}
 N 100 -350 100 60 {lab=outn}
 N 100 60 100 340 {lab=outn}
 N 100 340 100 350 {lab=outn}
-N -160 -20 380 -20 {lab=outp}
-N 380 -20 460 -20 {lab=outp}
-N 460 -20 560 -20 {lab=outp}
-N 100 60 380 60 {lab=outn}
-N 380 60 460 60 {lab=outn}
-N 460 60 560 60 {lab=outn}
-N 380 -70 380 -20 {lab=outp}
-N 460 -70 460 -20 {lab=outp}
-N 380 150 380 60 {lab=outn}
-N 460 150 460 60 {lab=outn}
-N 380 -130 380 -180 {lab=cm}
-N 380 -180 460 -180 {lab=cm}
-N 460 -180 460 -130 {lab=cm}
-N 380 210 380 260 {lab=cm}
-N 380 260 460 260 {lab=cm}
-N 460 260 460 210 {lab=cm}
-N 460 -180 640 -180 {lab=cm}
-N 640 -180 640 200 {lab=cm}
-N 640 200 640 260 {lab=cm}
-N 640 260 460 260 {lab=cm}
+N -160 -20 560 -20 {lab=outp}
+N 100 60 560 60 {lab=outn}
 N 780 200 800 200 {lab=vss}
 N 980 200 960 200 {lab=vss}
-N 640 200 740 200 {lab=cm}
+N 690 200 740 200 {lab=cm}
 N 880 380 880 410 {lab=vss}
 N 880 410 880 480 {lab=vss}
 N 780 230 780 290 {lab=ctail}
@@ -170,37 +159,41 @@ N 980 -350 980 -300 {lab=cmr}
 N 980 -300 980 170 {lab=cmr}
 N 1020 -380 1020 -300 {lab=cmr}
 N 1020 -300 980 -300 {lab=cmr}
-C {ipin.sym} -1100 200 0 0 {name=p1 lab=inp}
-C {ipin.sym} -1100 100 0 0 {name=p2 lab=inn}
+C {ipin.sym} -1260 200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -1260 100 0 0 {name=p2 lab=inn}
 C {opin.sym} 560 -20 0 0 {name=p3 lab=outp}
 C {opin.sym} 560 60 0 0 {name=p4 lab=outn}
-C {ipin.sym} -1760 20 0 0 {name=p5 lab=vcm}
-C {ipin.sym} -1760 300 0 0 {name=p6 lab=ib}
-C {iopin.sym} -1760 -480 0 1 {name=p7 lab=vdd}
-C {iopin.sym} -1760 480 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1660 380 0 0 {name=M21 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -380 0 0 {name=M23 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1540 380 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1560 380 0 0 {name=l9 sig_type=std_logic lab=ib}
-C {sg13g2_pr/cap_cmim.sym} -1460 -390 2 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} -1520 -100 0 1 {name=l10 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/rppd.sym} -1340 -420 0 0 {name=R5 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -300 0 0 {name=M25 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} -1340 -390 0 0 {name=l11 sig_type=std_logic lab=vbr}
-C {lab_pin.sym} -1320 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1360 380 0 0 {name=M24 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1380 380 0 0 {name=l13 sig_type=std_logic lab=ib}
-C {lab_wire.sym} -1340 -60 0 0 {name=l14 sig_type=std_logic lab=vbpc}
-C {sg13g2_pr/cap_cmim.sym} -1260 -420 2 0 {name=C6 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -380 0 0 {name=M28 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 280 0 0 {name=M27 l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1160 280 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1220 280 0 0 {name=l16 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 380 0 0 {name=M26 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1220 380 0 0 {name=l17 sig_type=std_logic lab=ib}
-C {lab_wire.sym} -1180 0 0 0 {name=l18 sig_type=std_logic lab=vbf}
-C {lab_wire.sym} -1180 350 0 0 {name=l19 sig_type=std_logic lab=nf}
-C {sg13g2_pr/cap_cmim.sym} -1120 -420 2 0 {name=C7 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {ipin.sym} 690 200 0 0 {name=p9 lab=cm}
+C {ipin.sym} -1920 20 0 0 {name=p5 lab=vcm}
+C {ipin.sym} -1920 300 0 0 {name=p6 lab=ib}
+C {iopin.sym} -1920 -480 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -1920 480 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1820 380 0 0 {name=M21 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -380 0 0 {name=M23 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 380 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1720 380 0 0 {name=l9 sig_type=std_logic lab=ib}
+C {sg13g2_pr/cap_cmim.sym} -1620 -390 2 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} -1680 -100 0 1 {name=l10 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} -1500 -420 0 0 {name=R5 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1520 -300 0 0 {name=M25 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} -1500 -390 0 0 {name=l11 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} -1480 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1520 380 0 0 {name=M24 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1540 380 0 0 {name=l13 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -1500 -60 0 0 {name=l14 sig_type=std_logic lab=vbpc}
+C {sg13g2_pr/cap_cmim.sym} -1420 -420 2 0 {name=C6 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -380 0 0 {name=M28 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 280 0 0 {name=M27 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1320 280 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 280 0 0 {name=l16 sig_type=std_logic lab=inp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1140 280 0 1 {name=M29 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1120 280 0 1 {name=l51 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -1180 280 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 380 0 0 {name=M26 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1380 380 0 0 {name=l17 sig_type=std_logic lab=ib}
+C {lab_wire.sym} -1340 0 0 0 {name=l18 sig_type=std_logic lab=vbf}
+C {lab_wire.sym} -1340 350 0 0 {name=l19 sig_type=std_logic lab=nf}
+C {sg13g2_pr/cap_cmim.sym} -1280 -420 2 0 {name=C7 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 200 0 0 {name=M1 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -880 200 0 0 {name=M2 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -960 200 0 1 {name=l20 sig_type=std_logic lab=vss}
@@ -211,7 +204,7 @@ C {lab_pin.sym} -960 380 0 0 {name=l23 sig_type=std_logic lab=ib}
 C {lab_wire.sym} -920 290 0 0 {name=l24 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} -780 -380 0 0 {name=M4 l=2u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -800 -380 0 0 {name=l25 sig_type=std_logic lab=vbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} -660 -380 0 0 {name=M6 l=1u w=35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -380 0 0 {name=M6 l=0.5u w=17.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -380 0 0 {name=l26 sig_type=std_logic lab=cmfb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -160 0 0 {name=M8 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -160 0 1 {name=l27 sig_type=std_logic lab=vdd}
@@ -222,7 +215,7 @@ C {lab_wire.sym} -760 -300 0 0 {name=l30 sig_type=std_logic lab=fp}
 C {lab_wire.sym} -700 0 0 0 {name=l31 sig_type=std_logic lab=gp}
 C {sg13g2_pr/sg13_lv_pmos.sym} -520 -380 0 0 {name=M5 l=2u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 -380 0 0 {name=l32 sig_type=std_logic lab=vbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -380 0 0 {name=M7 l=1u w=35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -380 0 0 {name=M7 l=0.5u w=17.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -380 0 0 {name=l33 sig_type=std_logic lab=cmfb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -160 0 0 {name=M9 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -160 0 1 {name=l34 sig_type=std_logic lab=vdd}
@@ -243,43 +236,39 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=M13 l=0.2u w=20u ng=4 m=1 model=
 C {sg13g2_pr/rppd.sym} -20 160 0 0 {name=R2 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -20 260 0 0 {name=C2 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_wire.sym} -20 190 0 0 {name=l42 sig_type=std_logic lab=zn}
-C {sg13g2_pr/rppd.sym} 380 -100 2 0 {name=R3 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 460 -100 0 0 {name=C3 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 380 180 0 0 {name=R4 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 460 180 2 0 {name=C4 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
-C {lab_wire.sym} 640 -180 0 0 {name=l43 sig_type=std_logic lab=cm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=M16 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 1 {name=M17 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=M16 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 1 {name=M17 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 200 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 200 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l46 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=M18 l=2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=M18 l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 380 0 0 {name=l47 sig_type=std_logic lab=ib}
 C {lab_wire.sym} 880 290 0 0 {name=l48 sig_type=std_logic lab=ctail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -380 0 0 {name=M19 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 1 {name=M20 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -380 0 0 {name=M19 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 1 {name=M20 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -240 0 0 {name=l49 sig_type=std_logic lab=cmfb}
 C {lab_wire.sym} 980 -300 0 0 {name=l50 sig_type=std_logic lab=cmr}
-T {M21: ib diode, the nmos reference} -1634 416 0 0 0.2 0.2 {}
-T {M23: M14's density and finger} -1514 -456 0 0 0.2 0.2 {}
-T {M22: 2 units into M23} -1514 416 0 0 0.2 0.2 {}
-T {C5: vbp bypass} -1446 -360 0 0 0.2 0.2 {}
-T {R5: I R = 0.3 V is M4's Vds} -1326 -426 0 0 0.2 0.2 {}
-T {M25: M8's density} -1334 -376 0 0 0.2 0.2 {}
-T {M24: 1 unit into R5 and M25} -1334 416 0 0 0.2 0.2 {}
-T {C6: vbpc bypass} -1246 -390 0 0 0.2 0.2 {}
-T {M28: vbf diode, M4's finger} -1174 -456 0 0 0.2 0.2 {}
-T {M27: gate on vcm: M26 at tail level} -1174 316 0 0 0.2 0.2 {}
-T {M26: 2 units for M4, M5} -1174 442 0 0 0.2 0.2 {}
-T {C7: vbf bypass} -1106 -390 0 0 0.2 0.2 {}
-T {bias: every nmos mirror at L = 2 um, 8 um fingers, 1.25 uA/um} -1700 -560 0 0 0.3 0.3 {}
+T {M21: ib diode, the nmos reference} -1794 416 0 0 0.2 0.2 {}
+T {M23: M14's density and finger} -1674 -456 0 0 0.2 0.2 {}
+T {M22: 2 units into M23} -1674 416 0 0 0.2 0.2 {}
+T {C5: vbp bypass} -1606 -360 0 0 0.2 0.2 {}
+T {R5: I R = 0.3 V is M4's Vds} -1486 -426 0 0 0.2 0.2 {}
+T {M25: M8's density} -1494 -376 0 0 0.2 0.2 {}
+T {M24: 1 unit into R5 and M25} -1494 416 0 0 0.2 0.2 {}
+T {C6: vbpc bypass} -1406 -390 0 0 0.2 0.2 {}
+T {M28: vbf diode, M4's finger} -1334 -456 0 0 0.2 0.2 {}
+T {M27, M29: input replica} -1110 312 0 0 0.2 0.2 {}
+T {so that M4 tracks M3} -1110 332 0 0 0.2 0.2 {}
+T {M26: 2 units for M4, M5} -1334 442 0 0 0.2 0.2 {}
+T {C7: vbf bypass} -1266 -390 0 0 0.2 0.2 {}
+T {bias: every nmos mirror at L = 2 um, 8 um fingers, 1.25 uA/um} -1860 -560 0 0 0.3 0.3 {}
 T {fold: the fixed share is about 2.5 times the sink current, so the common-mode} -800 -560 0 0 0.3 0.3 {}
 T {share and the error pair's balance track the tail over corners} -800 -530 0 0 0.3 0.3 {}
-T {M1: opamp1's density: tail headroom} -1140 236 0 0 0.2 0.2 {}
+T {M1: opamp1's density: tail headroom} -1240 146 0 0 0.2 0.2 {}
 T {M2: as M1} -910 262 0 0 0.2 0.2 {}
 T {M3: tail: 100 mV at slow_cold} -914 416 0 0 0.2 0.2 {}
 T {M4: fixed share, gm/I 10: noise} -754 -456 0 0 0.2 0.2 {}
-T {M6: cm share, 3 x M19} -634 -430 0 0 0.2 0.2 {}
+T {M6: cm share, 1.75 x M19; short: cmfb pole} -634 -430 0 0 0.2 0.2 {}
 T {M8: 1.25 uA/um} -694 -236 0 0 0.2 0.2 {}
 T {M10: no room for a cascode} -694 416 0 0 0.2 0.2 {}
 T {M5: as M4} -494 -456 0 0 0.2 0.2 {}
@@ -294,13 +283,9 @@ T {M15: as M14} 106 -456 0 0 0.2 0.2 {}
 T {M13: as M12} 106 416 0 0 0.2 0.2 {}
 T {R2: as R1} -6 154 0 0 0.2 0.2 {}
 T {C2: as C1} -6 254 0 0 0.2 0.2 {}
-T {R3: 40 kOhm: light on the output} 130 -106 0 0 0.2 0.2 {}
-T {C3: sense pole above cm crossover} 474 -106 0 0 0.2 0.2 {}
-T {R4: as R3} 260 174 0 0 0.2 0.2 {}
-T {C4: as C3} 474 174 0 0 0.2 0.2 {}
 T {M16: gm/I 18} 786 262 0 0 0.2 0.2 {}
 T {M17: as M16} 850 236 0 0 0.2 0.2 {}
-T {M18: 5 units} 886 442 0 0 0.2 0.2 {}
-T {M19: cmfb for M6, M7} 786 -430 0 0 0.2 0.2 {}
+T {M18: 6 units} 886 442 0 0 0.2 0.2 {}
+T {M19: cmfb diode for M6, M7} 786 -430 0 0 0.2 0.2 {}
 T {M20: as M19} 850 -456 0 0 0.2 0.2 {}
-T {opamp2: folded cascode, nmos input, Miller second stage, resistive common-mode sense} -1000 -640 0 0 0.4 0.4 {}
+T {opamp2: folded cascode, nmos input, Miller second stage, common-mode sense from outside (cm)} -1000 -640 0 0 0.4 0.4 {}

@@ -1,6 +1,7 @@
 .subckt integrator1 inp inn vgp vgn outp outn trim0 trim1 trim2 vcm ib vdd vss
 xnetwork inp inn vgp vgn outp outn trim0 trim1 trim2 vss integrator1_network
-xamp vgp vgn outp outn vcm ib vdd vss opamp1
+xsense outp outn cm vss cm_sense
+xamp vgp vgn outp outn cm vcm ib vdd vss opamp1
 .ends integrator1
 
 * everything around the opamp, also used by the loop-gain bench

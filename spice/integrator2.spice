@@ -1,6 +1,7 @@
 .subckt integrator2 inp inn fip fin outp outn trim0 trim1 trim2 vcm ib vdd vss
 xnetwork inp inn fip fin vgp vgn outp outn trim0 trim1 trim2 vss integrator2_network
-xamp vgp vgn outp outn vcm ib vdd vss opamp2
+xsense outp outn cm vss cm_sense
+xamp vgp vgn outp outn cm vcm ib vdd vss opamp2
 .ends integrator2
 
 * everything around the opamp, also used by the loop-gain bench

@@ -18,7 +18,7 @@ xsrc inp inn diff cmin frontend_source
 * trim code 3 and the DAC code are static. With the clock stopped the integrators ramp away from the
 * DAC's imbalance while the supplies come up; hold=10 (40 kOhm and 4 kOhm across the banks) brings them
 * back within about 0.3 us, so that the supply current shows the opamp's own biasing.
-xfe inp inn g1p g1n g1p g1n x1p x1n g2p g2n g2p g2n x2p x2n vddd vddd 0 vdd vdd1 vdd2 vddd 0 frontend ramp=1 hold=10
+xfe inp inn g1p g1n g1p g1n x1p x1n x1p x1n g2p g2n g2p g2n x2p x2n x2p x2n vddd vddd 0 vdd vdd1 vdd2 vddd 0 frontend ramp=1 hold=10
 
 .tran 5n 20u uic
 .control
