@@ -9,6 +9,8 @@ from model.waveform import WaveformError, read_wrdata, require, window
 
 CODES = ("0", "7")
 KICK = 5e-9
+TAIL_STEP = 100e-9
+TAIL_WINDOWS = 4
 
 
 def loop_gain(vectors, name, path):
@@ -45,19 +47,41 @@ def encirclements(gain):
 
 
 def opened_network(time, response, name, path):
-    """'decays', 'grows' or an undecided reason, from the opened network's answer to a small kick."""
+    """'decays', 'grows' or 'undecided', from the opened network's answer to a small kick, with the
+    deviation in the last window over the largest in the first 100 ns."""
     settled = window(time, 0, 0.9 * KICK)
     base = float(np.mean(response[settled]))
     deviation = np.abs(response - base)
     early = float(np.max(deviation[window(time, KICK, KICK + 100e-9)]))
-    late = float(np.max(deviation[window(time, time[-1] - 200e-9, time[-1])]))
     if early <= 0:
         raise WaveformError(f"{path}: {name} does not answer the kick")
-    if late <= 0.1 * early:
-        return "decays", late / early
-    if late >= early:
-        return "grows", late / early
-    return "undecided", late / early
+
+    # a slow stable pole leaves a tail that is still large but shrinks from window to window
+    edges = time[-1] - TAIL_STEP * np.arange(TAIL_WINDOWS, -1, -1)
+    if edges[0] < KICK + 100e-9:
+        raise WaveformError(f"{path}: {name} is too short to judge its tail")
+    tail = [float(np.max(deviation[window(time, a, b)])) for a, b in zip(edges[:-1], edges[1:])]
+    late = tail[-1] / early
+    shrinks = all(b < a for a, b in zip(tail[:-1], tail[1:]))
+    swells = all(b > a for a, b in zip(tail[:-1], tail[1:]))
+    if late >= 1 or swells:
+        return "grows", late
+    if shrinks or late <= 1e-3:
+        return "decays", late
+    return "undecided", late
+
+
+def worst_crossing(frequency, gain):
+    """Least phase margin over every 0 dB crossing, with its frequency; None when there is none."""
+    magnitude = np.log(np.abs(gain))
+    found = None
+    for k in np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]:
+        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        value = gain[k] + share * (gain[k + 1] - gain[k])
+        margin = 180 - abs(np.degrees(np.angle(value)))
+        if found is None or margin < found[1]:
+            found = (frequency[k] * (frequency[k + 1] / frequency[k]) ** share, margin)
+    return found
 
 
 def figures(folder):
@@ -79,31 +103,45 @@ def figures(folder):
     result["pm_diff_deg"] = min(margin for _, margin in differential)
     result["ugf_diff_mhz"] = min(ugf for ugf, _ in differential) / 1e6
 
-    common, countable = [], True
+    common, faults = [], []
     for code in CODES:
         path = os.path.join(folder, f"cm{code}.dat")
-        frequency, gain = loop_gain(read_wrdata(path), f"cm{code}", path)
-        found = crossover(frequency, gain)
-        turns = encirclements(gain)
+        frequency, cut = loop_gain(read_wrdata(path), f"cm{code}", path)
+        path = os.path.join(folder, f"cj{code}.dat")
+        joined = loop_gain(read_wrdata(path), f"cj{code}", path)[1]
+        if joined.size != cut.size:
+            raise WaveformError(f"{path}: not on the frequencies of cm{code}")
         path = os.path.join(folder, f"open{code}.dat")
         kicked = read_wrdata(path)
         require(kicked, ("time", f"open{code}"), path)
         verdict, ratio = opened_network(kicked["time"], kicked[f"open{code}"], f"open{code}", path)
-        margin = "no 0 dB crossing" if found is None else \
-            f"crossover {found[0] / 1e6:.4g} MHz, margin {found[1]:.4g} deg"
-        lines.append(f"common mode, code {code}: {margin}, {turns} net crossings left of -1; "
-                     f"opened network {verdict} (last 200 ns at {ratio:.3g} of the first 100 ns)")
-        if verdict != "decays" or found is None or turns != 0:
-            countable = False
-        else:
-            common.append(found)
-    if countable:
-        result["pm_cm_deg"] = min(margin for _, margin in common)
-        result["ugf_cm_mhz"] = min(ugf for ugf, _ in common) / 1e6
-    else:
-        lines.append("common-mode margin not counted: the opened network is not shown free of "
-                     "right-half-plane poles, or the loop gain encircles -1")
-    return lines, result
+        lines.append(f"common mode, code {code}: opened network {verdict} "
+                     f"(last 100 ns at {ratio:.3g} of the first 100 ns)")
+        if verdict == "grows":
+            faults.append(f"code {code}: the opened common-mode network grows after a kick, "
+                          "so it has a right-half-plane pole")
+        elif verdict != "decays":
+            faults.append(f"code {code}: the opened common-mode network neither grows nor decays "
+                          "within the record")
+        for label, gain in (("cut", cut), ("injection", joined)):
+            found = worst_crossing(frequency, gain)
+            turns = encirclements(gain)
+            margin = "no 0 dB crossing" if found is None else \
+                f"worst crossing {found[0] / 1e6:.4g} MHz, margin {found[1]:.4g} deg"
+            lines.append(f"  {label}: {margin}, {turns} net crossings left of -1")
+            if found is None:
+                faults.append(f"code {code}: the {label} loop gain never crosses 0 dB")
+            elif turns != 0:
+                faults.append(f"code {code}: the {label} loop gain encircles -1")
+            else:
+                common.append(found)
+    if faults:
+        lines.append("common-mode margin not counted")
+        return lines, result, faults
+    worst = min(common, key=lambda found: found[1])
+    result["pm_cm_deg"] = worst[1]
+    result["ugf_cm_mhz"] = worst[0] / 1e6
+    return lines, result, []
 
 
 def main(argv=None):
@@ -114,7 +152,7 @@ def main(argv=None):
     if not folder:
         parser.error("give --folder or set SIGNOFF_DIR")
     try:
-        lines, result = figures(folder)
+        lines, result, faults = figures(folder)
     except WaveformError as error:
         print(f"stability_post: {error}", file=sys.stderr)
         return 1
@@ -122,8 +160,9 @@ def main(argv=None):
         print(line)
     for name, value in result.items():
         print(f"{name} = {value:.5g}")
-    return 0
-
+    for fault in faults:
+        print(f"stability_post: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 if __name__ == "__main__":
     sys.exit(main())
