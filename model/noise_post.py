@@ -11,6 +11,7 @@ BAND = (1e3, 4e6)
 BLOCKS = (
     ("network", "xint1.xnetwork."),
     ("opamp1", "xint1.xamp."),
+    ("opamp1", "xint1.xsense."),
     ("dac", "xdac."),
 )
 
