@@ -23,8 +23,16 @@ x7 inp7 inn7 g1p7 g1n7 g1p7 g1n7 x1p7 x1n7 x1p7 x1n7 g2p7 g2n7 g2p7 g2n7 x2p7 x2
 set wr_singlescale
 set wr_vecnames
 
-* input offset that holds both integrators near zero
+* input offset that holds both integrators near zero, refined on a 5 uV grid because a crossing read
+* off the 100 uV grid alone left integrator 2 saturated at slow_cold
 dc vdiff 0.0694 0.0794 100u
+let x2d = v(x2p0) - v(x2n0)
+meas dc coarse_offset_v when x2d=0 cross=1
+let lower = coarse_offset_v - 150u
+let upper = coarse_offset_v + 150u
+set lower = "$&lower"
+set upper = "$&upper"
+dc vdiff $lower $upper 5u
 let x2d = v(x2p0) - v(x2n0)
 meas dc input_offset_v when x2d=0 cross=1
 set found = "$&input_offset_v"

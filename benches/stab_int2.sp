@@ -40,8 +40,16 @@ icn 0 xn dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* input offset that holds both integrators near zero
+* input offset that holds both integrators near zero, refined on a 5 uV grid because a crossing read
+* off the 100 uV grid alone left integrator 2 saturated at slow_cold
 dc vdiff 0.0694 0.0794 100u
+let x2d = v(xp) - v(xn)
+meas dc coarse_offset_v when x2d=0 cross=1
+let lower = coarse_offset_v - 150u
+let upper = coarse_offset_v + 150u
+set lower = "$&lower"
+set upper = "$&upper"
+dc vdiff $lower $upper 5u
 let x2d = v(xp) - v(xn)
 meas dc input_offset_v when x2d=0 cross=1
 set found = "$&input_offset_v"
@@ -60,6 +68,7 @@ foreach c 0 7
   let x1d = 1000 * (v(x1p) - v(x1n))
   let x2d = 1000 * (v(xp) - v(xn))
   echo "code $c: input offset $found V leaves x1 at $&x1d mV and x2 at $&x2d mV"
+  wrdata op{$c}.dat x1d x2d
 
   * differential
   alter @vinjp[acmag] = 0.5

@@ -9,6 +9,8 @@ from model.waveform import WaveformError, read_wrdata, require, run_post, window
 STEP_TIME = 50e-9
 TOLERANCE = 0.01
 OUTPUTS = ("x1cm0", "x2cm0", "x1cm7", "x2cm7")
+DIFFERENTIAL = ("x1dm0", "x2dm0")
+DIFFERENTIAL_LIMIT = 0.05
 
 
 def response(time, values, step):
@@ -30,8 +32,13 @@ def response(time, values, step):
 
 def figures(path):
     vectors = read_wrdata(path)
-    require(vectors, ("time", "incm") + OUTPUTS, path)
+    require(vectors, ("time", "incm") + OUTPUTS + DIFFERENTIAL, path)
     time = vectors["time"]
+    for name in DIFFERENTIAL:
+        level = float(np.mean(vectors[name][window(time, STEP_TIME - 20e-9, STEP_TIME)]))
+        if abs(level) > DIFFERENTIAL_LIMIT:
+            raise WaveformError(f"{path}: {name} sits at {1e3 * level:.4g} mV before the step, so the "
+                                "integrators are not in their linear operating point")
     step = float(np.mean(vectors["incm"][window(time, time[-1] - 100e-9, time[-1])])
                  - np.mean(vectors["incm"][window(time, 0, STEP_TIME)]))
     if step < 0.04:

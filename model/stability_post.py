@@ -11,6 +11,7 @@ CODES = ("0", "7")
 KICK = 5e-9
 TAIL_STEP = 100e-9
 TAIL_WINDOWS = 4
+OP_LIMIT_MV = 50
 
 
 def loop_gain(vectors, name, path):
@@ -84,8 +85,22 @@ def worst_crossing(frequency, gain):
     return found
 
 
+def operating_point(folder, code):
+    """The integrators' differential outputs in mV, which must sit in their linear range."""
+    path = os.path.join(folder, f"op{code}.dat")
+    vectors = read_wrdata(path)
+    require(vectors, ("x1d", "x2d"), path)
+    for name in ("x1d", "x2d"):
+        value = float(vectors[name][0])
+        if abs(value) > OP_LIMIT_MV:
+            raise WaveformError(f"{path}: {name} is {value:.4g} mV at code {code}, beyond {OP_LIMIT_MV} mV, "
+                                "so the loop gains were not taken in the linear operating point")
+
+
 def figures(folder):
     lines, result = [], {}
+    for code in CODES:
+        operating_point(folder, code)
 
     differential = []
     for code in CODES:

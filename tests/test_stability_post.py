@@ -77,11 +77,12 @@ def write_table(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def write_bench(folder, second, rate=-2e7):
+def write_bench(folder, second, rate=-2e7, x2=0.4):
     """Differential loops with 90 deg, common-mode loops with a second pole at second[code]."""
     time = np.linspace(0, 1e-6, 5001)
     kick = np.where(time > stability_post.KICK, 1e-6 * np.exp(rate * (time - 5e-9)), 0.0) + 0.6
     for code in stability_post.CODES:
+        write_table(folder / f"op{code}.dat", ["v-sweep", "x1d", "x2d"], [[0.6], [7.1], [x2]])
         frequency, loop = one_pole_loop()
         write_table(folder / f"dm{code}.dat", ["frequency", f"dm{code}_re", f"dm{code}_im"],
                     [frequency, loop.real, loop.imag])
@@ -113,3 +114,10 @@ def test_missing_opened_network_fails(tmp_path):
     write_bench(tmp_path, {"0": 1e9, "7": 1e9})
     (tmp_path / "open7.dat").unlink()
     assert stability_post.main(["--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("x2", [-815.6, 815.6])
+def test_saturated_integrator_fails(tmp_path, x2):
+    write_bench(tmp_path, {"0": 1e9, "7": 1e9}, x2=x2)
+    with pytest.raises(WaveformError, match="x2d"):
+        stability_post.figures(str(tmp_path))
