@@ -202,9 +202,9 @@ C {lab_pin.sym} -900 200 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -940 380 0 0 {name=M3 l=2u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -960 380 0 0 {name=l23 sig_type=std_logic lab=ib}
 C {lab_wire.sym} -920 290 0 0 {name=l24 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} -780 -380 0 0 {name=M4 l=2u w=130u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -780 -380 0 0 {name=M4 l=2u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -800 -380 0 0 {name=l25 sig_type=std_logic lab=vbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} -660 -380 0 0 {name=M6 l=0.5u w=22.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -380 0 0 {name=M6 l=0.5u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -380 0 0 {name=l26 sig_type=std_logic lab=cmfb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -160 0 0 {name=M8 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -160 0 1 {name=l27 sig_type=std_logic lab=vdd}
@@ -213,9 +213,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -720 380 0 0 {name=M10 l=2u w=40u ng=5 m=1 model=
 C {lab_pin.sym} -740 380 0 0 {name=l29 sig_type=std_logic lab=ib}
 C {lab_wire.sym} -760 -300 0 0 {name=l30 sig_type=std_logic lab=fp}
 C {lab_wire.sym} -700 0 0 0 {name=l31 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 -380 0 0 {name=M5 l=2u w=130u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -380 0 0 {name=M5 l=2u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 -380 0 0 {name=l32 sig_type=std_logic lab=vbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -380 0 0 {name=M7 l=0.5u w=22.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -380 0 0 {name=M7 l=0.5u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -380 0 0 {name=l33 sig_type=std_logic lab=cmfb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -160 0 0 {name=M9 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -160 0 1 {name=l34 sig_type=std_logic lab=vdd}
@@ -262,13 +262,13 @@ T {so that M4 tracks M3} -1110 332 0 0 0.2 0.2 {}
 T {M26: 2 units for M4, M5} -1334 442 0 0 0.2 0.2 {}
 T {C7: vbf bypass} -1266 -390 0 0 0.2 0.2 {}
 T {bias: every nmos mirror at L = 2 um, 8 um fingers, 1.25 uA/um} -1860 -560 0 0 0.3 0.3 {}
-T {fold: the fixed share is about 2.5 times the sink current, so the common-mode} -800 -560 0 0 0.3 0.3 {}
-T {share and the error pair's balance track the tail over corners} -800 -530 0 0 0.3 0.3 {}
+T {fold: the common-mode share carries about half the fold current, because its} -800 -560 0 0 0.3 0.3 {}
+T {current sets the transconductance that holds the outputs against C1's current} -800 -530 0 0 0.3 0.3 {}
 T {M1: flicker area; gm/I 17 at 150 uA} -1240 146 0 0 0.2 0.2 {}
 T {M2: as M1} -910 262 0 0 0.2 0.2 {}
 T {M3: tail: 100 mV at slow_cold} -914 416 0 0 0.2 0.2 {}
 T {M4: fixed share, gm/I 10: noise} -754 -456 0 0 0.2 0.2 {}
-T {M6: cm share, 1.5 x M19; short: cmfb pole} -634 -430 0 0 0.2 0.2 {}
+T {M6: cm share, 1.83 x M19; short: cmfb pole} -634 -430 0 0 0.2 0.2 {}
 T {M8: 1.25 uA/um} -694 -236 0 0 0.2 0.2 {}
 T {M10: no room for a cascode} -694 416 0 0 0.2 0.2 {}
 T {M5: as M4} -494 -456 0 0 0.2 0.2 {}
