@@ -45,7 +45,7 @@ degrees (stab_int1, stab_int2). The split left the output common mode up to
 A common-mode return ratio measured with the opamp inputs free peaked near
 1/(2 pi Rin C1) and showed right-half-plane poles. The output couples through C1
 to the virtual ground and into the tail's output conductance, a positive
-common-mode path. The stability benches hold the opamp inputs in the
+common-mode path. The stability benches then held the opamp inputs in the
 common-mode copy, and a closed-loop common-mode step was checked by hand at the
 three corners.
 
@@ -410,3 +410,65 @@ sink chain's start-up device, whose gate is that line, took 2 us more. The
 amplifier pair is now 40/8 um with a 10 uA tail, and the mirror-node resistor
 to refn is 22 kOhm to keep the master loop's margin (startup 4.16 us at
 slow_cold, pm_dac_bias 62.3 degrees).
+
+Common-mode loop broken at the outputs
+--------------------------------------
+
+The first CI run of the whole circuit printed no common-mode margin. Its
+stability benches cut the loop at the output devices' gates, and the opened
+network had a right-half-plane pair near 27 MHz, because the path from the
+outputs through C1 to the virtual grounds and the input pair's tail stayed
+closed inside it. The common-mode sense then sat inside the opamp on its output
+pins, so no cut at the pins could open the sense path as well. The sense
+resistors and capacitors are now a cell of their own (cm_sense) on the network
+side of the pins, and stab_int1 and stab_int2 break the loop in series at both
+output pins, which every common-mode path crosses. The network's common mode
+then follows the test source alone while the pins still deliver their current,
+and the differential loop stays closed. A 1 mV, 1 ns kick on the opened network
+shows whether it has a right-half-plane pole, and the bench prints no margin and
+fails when the answer grows.
+
+The first runs of these benches at slow_cold took the loop gains with
+integrator 2 saturated (x2 at -816 mV) and printed a differential margin of
+101 degrees for opamp2. The input offset had been read off a 100 uV grid, and
+integrator 2's gain from that offset is in the thousands. The benches now refine
+it on a 5 uV grid, and stab_int1, stab_int2 and cm_step fail when either
+integrator sits more than 50 mV from zero.
+
+The common-mode step at fast_hot took 107.6 ns to settle in that CI run. The
+share devices were shortened to L = 0.5 um, the error pair and its tail doubled,
+the sense capacitors raised to 1 pF and the fold replica's gates moved from vcm
+to the opamp inputs, which brought it to 79 ns. The step then passed 10.4 % of
+the step at slow_cold, code 0. While the virtual grounds follow the input, C1's
+current flows into the outputs, whose common-mode impedance there is about the
+inverse of the error pair's transconductance times the share's mirror ratio. The attempts,
+each on a copy of the cm_step deck with the code-0 copy alone at slow_cold
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Overshoot
+     - Settling
+   * - first cut (share 1.5 times its diode)
+     - 10.4 %
+     - 49 ns
+   * - vbf bypass capacitor removed, so that the replica follows the tail
+     - 10.3 %
+     - 47 ns
+   * - error pair twice as wide
+     - 10.3 %
+     - 43 ns
+   * - share 2 times its diode, fixed share narrowed to match
+     - 5.7 %
+     - 37 ns
+   * - share 3 times its diode, fixed share narrowed to match
+     - 2.4 %
+     - 18 ns
+
+At 3 times its diode the common-mode crossover moved from 41 to 81 MHz and
+stab_int1 gave 48.5 degrees at slow_cold. The share is now 1.83 times its diode
+(27.5 um against 15 um, fixed share 110 um), which gives 6.9 % and 48 ns in
+cm_step and 61.7 degrees in stab_int1 at slow_cold. The share and the fixed
+share now carry about half of the fold current each.
