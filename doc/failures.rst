@@ -64,7 +64,7 @@ Stability bench phase
 ---------------------
 
 Phase taken with cph wrapped by 360 degrees at slow_cold. The stability benches
-now take the margin as 180 - |phase| at the crossover.
+now take the margin as ``180 - abs(phase)`` at the crossover.
 
 DAC mirror chain
 ----------------

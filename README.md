@@ -17,7 +17,7 @@ integrators carry mostly quantization noise and the opamps stay linear at
                        │                                 ▼
                        │                  summing node (rppd) ◄── k0 (refp/refn) ◄──┐
                        │                                 ▼                          │
-                       │                        qpre ──► 7 StrongARM + SR latch     │
+                       │               qpre ──► 7 x (stage, StrongARM, SR latch)    │
                        │                                 │ rising edge              │
                   DAC, 7 units NRZ ◄── retime (falling edge) ◄─────────────────────┘
                        └────────────── dout[6:0] ──────────────────────────────────►
@@ -77,15 +77,26 @@ doc/failures.rst.
 ## Using it
 
 Two commands do the whole set-up on a machine that has the kit and the tools
-(ngspice 45, xschem, and the `signoff` sign-off tool, which the project needs
-and does not carry):
+(ngspice 45, xschem, Magic, and the `signoff` sign-off tool, which the project
+needs and does not carry):
 
     make sim     # the main job: loop_1mhz at the typical corner, with its figures
-    make test    # the tests: pytest, then signoff run signoff/sokmod.toml
+    make test    # the tests: pytest, then signoff run on dac_array.toml and sokmod.toml
 
 `make test` is what `.ci/run` calls. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that everything that fails is
 on the pending list (`signoff/pending`), which `make test` prints.
+
+Runs too long for CI are make targets, and their results are in doc/:
+
+| Target | Run | Recorded in |
+|---|---|---|
+| `make record CORNER=tt` | 2048 clocks of the whole modulator, SNDR and noise by band | doc/records.rst |
+| `make startup-loop CORNER=tt` | the whole modulator from zero, clock running | doc/records.rst |
+| `make offset-corners` | comparator offset, 20 draws at slow_cold and fast_hot | doc/mismatch.rst |
+| `make dac-mismatch-corners` | DAC unit mismatch, 20 draws at slow_cold and fast_hot | doc/mismatch.rst |
+| `make crossings` | each block's shortest bench at four corners beyond the lock's | doc/crossings.rst |
+| `make picture` | doc/dac_array.png from the array's GDS | |
 
 ## Ports
 
@@ -105,14 +116,19 @@ benches search it with a replica of Rin against one trim bank before each run.
 
 ## Loop coefficients
 
-The loop is built for an excess delay of 0.56 T (0.551 T measured at tt):
-w1 = 0.75, w2 = 1.0, c1 = 2.75, c2 = 1.333, k0 = 1.0, b2 = -0.1 and
-b3 = 1 + k0 + c1 b2 = 1.725. Rin is 4 kOhm of rsil per side, and both
-integrators use the same trim bank (C_nom = 2.6 pF, 0.68 to 1.41 of it in seven
-equal steps), so R2 is 3.0 kOhm rather than 8 kOhm with a 0.98 pF bank. The
-feed-in to integrator 2 is 30 kOhm per side, crossed to give the negative b2.
-The summer's unit is 10 kOhm of rppd for a weight of 1, so the summing
-attenuation is 1/6.808 and one LSB is 21.0 mV differential there.
+The DAC edge reaches VG1 0.56 T after the rising clock edge (eld_delay), and
+the summing node, the preamplifier and the comparator stages add 0.1675 T
+before the latch inputs (front_end_delay, 0.167 T at tt). The coefficients are
+set for the sum, 0.7275 T, by `model/ideal_loop.py`: w1 = 0.75, w2 = 1.0,
+c1 = 2.970, c2 = 1.333, k0 = 1.356, b2 = -0.1 and b3 = 1 + k0 + c1 b2 = 2.059.
+
+Rin is 4 kOhm of rsil per side, and both integrators use the same trim bank
+(C_nom = 2.6 pF, 0.68 to 1.41 of it in seven equal steps), so R2 is 3.0 kOhm
+rather than 8 kOhm with a 0.98 pF bank. The feed-in to integrator 2 is
+30 kOhm per side, crossed to give the negative b2. The summer's unit is
+10 kOhm of rppd for a weight of 1 (b3 4.86 kOhm, c1 3.37 kOhm, c2 7.50 kOhm,
+k0 51.6 kOhm for each of the seven bits), so the summing attenuation is
+1/7.718 and one LSB is 18.51 mV differential at the summing node.
 
 ## Files
 
@@ -120,11 +136,13 @@ attenuation is 1/6.808 and one LSB is 21.0 mV differential there.
 |---|---|
 | cells | leaf cells, xschem schematics, netlisted to build/netlist by make |
 | spice | hand SPICE above the leaves: integrator1, integrator2, quantizer, dac, sokmod |
-| benches | ngspice decks; loop.inc, trim_pins.inc and trim_search.inc serve the loop benches |
-| model | product scripts: the loop bench and its figures (loop_bench, loop_post), noise figures (noise_post) |
-| signoff | sokmod.toml, the copied locked limits, and the pending list |
-| tests | pytest tests of the scripts; tests/cases holds inputs the project wrote |
-| doc | design_review.rst and failures.rst |
+| layout | the DAC array drawn by a Magic Tcl script (dac_array.tcl, devices.tcl) and the picture script |
+| benches | ngspice decks and command benches; startup/ holds one start-up deck per self-biased block |
+| model | product scripts: loop bench and figures, spectrum and ideal loop, stability, noise, ISI and start-up figures |
+| signoff | sokmod.toml (whole modulator), dac_array.toml (the drawn array), the copied locked limits and the pending list |
+| crossings | crossings.toml, four corners beyond the lock's three, run by `make crossings` |
+| tests | pytest tests of the scripts; tests/cases holds inputs the project wrote, tests/faults the planted faults |
+| doc | design review, failures, long records, mismatch, crossings, and the layout picture |
 
 ## Simulation cost
 
