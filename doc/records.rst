@@ -98,3 +98,55 @@ end's delay, the inner five comparators' thresholds after a 0 and after a 1
 agree within 1 mV (0.03 LSB): the memory is gone. The DAC's transition error
 is still there (1.1e-3 of the full-scale charge for each unit that switches)
 and sets the floor below 2 MHz.
+
+Records after the fixes
+-----------------------
+
+The same record was run at the three locked corners with both fixes in place:
+the revised quantizer (front-end delay about 0.25 T, coefficients for it) and
+the switch drive in which one switch of a pair is always on (dac_isi 0.02 to
+0.04 % per transition). Every block is at transistor level with the extracted
+DAC array (``make record``, commit 125c3dd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - SNR (dB)
+     - H2 (dBc)
+     - H3 (dBc)
+     - Noise per bin (dB)
+     - int1, int2 peak (FS)
+     - Power (mW)
+   * - tt
+     - 60.1
+     - 62.2
+     - -81.3
+     - -64.3
+     - -97.5, -85.0, -76.5
+     - 0.239, 0.142
+     - 5.26
+   * - slow_cold
+     - 61.3
+     - 62.2
+     - -79.8
+     - -68.9
+     - -94.2, -85.6, -74.9
+     - 0.254, 0.155
+     - 4.41
+   * - fast_hot
+     - 59.0
+     - 59.5
+     - -71.9
+     - -71.9
+     - -92.7, -82.8, -70.5
+     - 0.237, 0.160
+     - 6.13
+
+Every corner is above the 58 dB that the specification asks of the circuit.
+Against the first circuit at tt the noise fell by 7.7 dB in the lowest band,
+and the mid and upper bands are within 4 dB of the ideal loop's. The noise
+now rises about 21 dB a decade over the band. A floor near -95 dB per bin
+remains below 1 MHz, about 24 dB above the ideal loop there, and was not
+traced further in this round.
