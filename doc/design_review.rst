@@ -26,9 +26,8 @@ open.
      - blocks the loop
      - k0 arms switch between refp and refn, 7 R_unit/k0 per bit per side,
        and the summing attenuation counts k0 in full.
-     - rows summer_k0_weight and summer_lsb (summer bench, every corner; the
-       LSB row misses at slow_cold and fast_hot and is pending), then
-       function_tt.
+     - rows summer_k0_weight and summer_lsb (summer bench, every corner),
+       then function_tt.
    * - R2
      - k0 resistors of several hundred kOhm form an RC line of about 3 T, so
        less than half of a k0 step arrives by the next sample and the
@@ -46,9 +45,9 @@ open.
      - misses a row
      - b3 = 1 + k0 + c1 b2 (1.725 with b2 = -0.1), coefficients fitted to the
        measured delay, and the model reads the circuit's ratios.
-     - rows swing_int1_4mhz and swing_int2_4mhz (loop_4mhz, missed at
-       slow_cold and fast_hot and pending); the model check at 0.30 FS waits
-       for the model and is listed as pending.
+     - rows swing_int1_4mhz and swing_int2_4mhz (loop_4mhz, every corner);
+       the model check at 0.30 FS waits for the model and is listed as
+       pending.
    * - R4
      - Untrimmed comparator offset of 0.25 LSB gave THD of -56.8 dBc (worst of
        20 draws) and SNDR down to 55.5 dB. Seven comparators large enough for
@@ -57,9 +56,9 @@ open.
      - One shared preamplifier (qpre, gain about 3 from an rppd ratio) ahead
        of the comparators, comparator offset at most 0.05 LSB referred to the
        summing node, DAC unit sigma 0.08 %.
-     - row quantizer_thresholds (quantizer bench, every corner), missed and
-       pending; rows thd and sndr wait for the model and are listed as
-       pending.
+     - row quantizer_thresholds (quantizer bench, every corner) and the
+       comparator offset rows (comp_offset, still missed and pending); rows
+       thd and sndr wait for the model and are listed as pending.
    * - R5
      - An NMOS trim switch between nodes at 0.6 V with its gate at 1.08 V is
        off at slow_cold, so the code that corner needs is open and the loop
