@@ -33,3 +33,47 @@ sample gives the spread of its seven units, sigma(I_u)/I_u, and the row
 The unit current follows (refp - refn)/(7 Rin), 17.9 uA with nominal rsil,
 so it sits about 26 % above that at slow_cold and 25 % below it at fast_hot,
 where the passives are at their low and high ends.
+
+Comparator offset
+-----------------
+
+``comp_offset`` puts the ladder and the seven comparators under mismatch, drives
+each comparator's signal pair through the preamplifier's 660 Ohm output
+resistance around its own tap, and finds each offset by bisection, reading
+the latch two clocks after each step. The offsets are referred to the summing
+node through the preamplifier's gain (2.544), and the rows
+``comparator_offset_q0`` to ``q6`` judge their sigma over 20 samples against
+0.05 LSB. They miss at every corner and are pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - slow_cold (LSB)
+     - fast_hot (LSB)
+   * - q0
+     - 0.205
+     - 0.241
+   * - q1
+     - 0.212
+     - 0.273
+   * - q2
+     - 0.204
+     - 0.274
+   * - q3
+     - 0.174
+     - 0.236
+   * - q4
+     - 0.175
+     - 0.187
+   * - q5
+     - 0.173
+     - 0.192
+   * - q6
+     - 0.202
+     - 0.231
+
+These come from ``make offset-corners`` at commit 03f1427 (schematic). The
+gain ahead of the latch was lowered from 2.8 to 2.2 to shorten the front-end
+delay, so the latch's own offset counts more at the summing node (Design
+failures, Quantizer front-end delay).
