@@ -420,7 +420,9 @@ quantizer's stretched outer thresholds, a memory of the last decision in each
 comparator (0.15 LSB either way), and inter-symbol interference in the DAC of
 0.3 % of a unit per transition, from a switch drive in which one switch of a
 pair moves an inverter delay after the other. The first two are fixed in the
-revised quantizer, the third in the switch drive.
+revised quantizer, the third in the switch drive. With both, the same record
+gives 60.1 dB at tt, 61.3 dB at slow_cold and 59.0 dB at fast_hot (Long
+records, records after the fixes).
 
 DAC switch drive
 ----------------
