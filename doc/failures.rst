@@ -549,3 +549,16 @@ stab_int1 gave 48.5 degrees at slow_cold. The share is now 1.83 times its diode
 (27.5 um against 15 um, fixed share 110 um), which gives 6.9 % and 48 ns in
 cm_step and 61.7 degrees in stab_int1 at slow_cold. The share and the fixed
 share now carry about half of the fold current each.
+
+Common-mode step at tt
+----------------------
+
+With the final opamp1 (common-mode share at 1.83 times its diode), cm_step
+finished at slow_cold (6.9 %, 48.5 ns) and fast_hot (4.1 %, 56.5 ns) but not at
+tt, where ngspice had not finished the 650 ns transient after 30 minutes in the
+CI run on a clean clone. A copy of the deck cut to 100 ns had not finished
+after ten minutes either. The two rows are pending at tt until the cause is
+found. stab_int1 and stab_int2 give 65.9 and 74.3 degrees of common-mode margin
+at tt, so the bench's time step, not a loop without margin, is the first
+suspect, but this was not checked.
+
