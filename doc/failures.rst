@@ -556,9 +556,10 @@ Common-mode step at tt
 With the final opamp1 (common-mode share at 1.83 times its diode), cm_step
 finished at slow_cold (6.9 %, 48.5 ns) and fast_hot (4.1 %, 56.5 ns) but not at
 tt, where ngspice had not finished the 650 ns transient after 30 minutes in the
-CI run on a clean clone. A copy of the deck cut to 100 ns had not finished
-after ten minutes either. The two rows are pending at tt until the cause is
-found. stab_int1 and stab_int2 give 65.9 and 74.3 degrees of common-mode margin
-at tt, so the bench's time step, not a loop without margin, is the first
-suspect, but this was not checked.
-
+CI run on a clean clone. A copy of the deck cut to 100 ns took 12.8 minutes
+and showed the cause: the bench finds the input offset that centres
+integrator 2 of the code-0 copy and applies it to both copies, and at tt the
+code-7 copy's integrator 2 sits saturated at 0.63 V differential, where the
+simulator crawls. The next step is one offset source and one offset search
+for each copy. The two rows stay pending until the bench runs so at every
+corner.

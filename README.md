@@ -25,54 +25,70 @@ integrators carry mostly quantization noise and the opamps stay linear at
 
 ## Results
 
-All figures in this table come from one run of `.ci/run` on a clean clone
-(`signoff run signoff/sokmod.toml`, 8 cores), on the schematic: transistor
-level, kit passives and estimated wire loads. No layout is drawn yet, so no
-figure is from an extracted layout, and the rows judged on the Python model
-(SNDR, THD, agreement) have no model yet. Noise is a .noise estimate at 85 C
-at every corner, because ngspice has no periodic noise analysis.
+The figures below come from one run of `.ci/run` on a clean clone at commit
+14dbfd8 (`signoff run signoff/sokmod.toml`, five jobs on 8 cores). Every block
+is simulated at transistor level from its schematic, and the DAC array from
+its extracted layout. The rows judged on the Python model (SNDR, THD,
+agreement) have no model yet and are pending. Noise is a .noise estimate at
+85 C at every corner, because ngspice has no periodic noise analysis.
+That run ended in SIGNOFF FAIL, because cm_step at tt did not finish within
+its 30 minutes and its rows were not yet pending. They are now, with the
+cause (doc/failures.rst, common-mode step at tt), and every other failure of
+that run was on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: output against input fundamental, 1 MHz, -3 dBFS | at most 1 dB | 0.019 | | | met |
-| function: the same at every corner | at most 1 dB | 0.019 | 0.010 | 0.001 | met |
-| swing_int1_1mhz: integrator 1 peak, 1 MHz | at most 0.4 FS | 0.289 | 0.295 | 0.330 | met |
-| swing_int2_1mhz: integrator 2 peak, 1 MHz | at most 0.4 FS | 0.332 | 0.314 | 0.737 | missed at fast_hot, pending |
-| swing_int1_4mhz: integrator 1 peak, 4 MHz | at most 0.4 FS | 0.318 | 0.340 | 0.459 | missed at fast_hot, pending |
-| swing_int2_4mhz: integrator 2 peak, 4 MHz | at most 0.4 FS | 0.303 | 0.293 | 0.710 | missed at fast_hot, pending |
-| power, tt, 1.2 V | at most 6.5 mW | 4.19 | | | met |
-| noise, input-referred, 1 kHz to 4 MHz, 85 C | at most 35 nV/rtHz | 24.9 | 23.0 | 26.7 | met |
-| pm_diff_opamp1 | at least 55 deg | 71.7 | 69.6 | 74.3 | met |
-| pm_cm_opamp1 | at least 55 deg | 74.0 | 72.6 | 76.0 | met |
-| pm_diff_opamp2 | at least 55 deg | 66.3 | 64.4 | 68.5 | met |
-| pm_cm_opamp2 | at least 55 deg | 65.6 | 69.7 | 67.2 | met |
-| pm_dac_bias | at least 55 deg | 59.8 | 61.6 | 61.8 | met |
+| function: output against input fundamental, 1 MHz, -3 dBFS | at most 1 dB | 0.054 | 0.064 | 0.006 | met |
+| swing_int1_1mhz: integrator 1 peak, 1 MHz | at most 0.4 FS | 0.234 | 0.223 | 0.242 | met |
+| swing_int2_1mhz: integrator 2 peak, 1 MHz | at most 0.4 FS | 0.124 | 0.119 | 0.125 | met |
+| swing_int1_4mhz: integrator 1 peak, 4 MHz | at most 0.4 FS | 0.200 | 0.226 | 0.203 | met |
+| swing_int2_4mhz: integrator 2 peak, 4 MHz | at most 0.4 FS | 0.230 | 0.233 | 0.206 | met |
+| power, clock pin included | at most 6.5 mW at tt | 5.61 | 4.66 | 6.60 | met |
+| noise, input-referred, 1 kHz to 4 MHz, 85 C | at most 35 nV/rtHz | 25.6 | 23.9 | 27.3 | met |
+| pm_diff_opamp1 | at least 55 deg | 67.6 | 65.0 | 69.8 | met |
+| pm_cm_opamp1, broken at both outputs | at least 55 deg | 65.9 | 61.7 | 69.0 | met |
+| pm_diff_opamp2 | at least 55 deg | 76.6 | 74.8 | 75.8 | met |
+| pm_cm_opamp2, broken at both outputs | at least 55 deg | 74.3 | 70.0 | 77.4 | met |
+| pm_dac_bias, worst of three loops | at least 55 deg | 62.8 | 62.8 | 66.3 | met |
+| pm_quantizer, worst loop | at least 55 deg | 62.0 | 70.3 | 59.0 | met |
+| startup, slowest self-biased block | at most 5 us | 1.94 | 4.01 | 0.73 | met |
 | sndr, thd, agreement (model) | 58 dB, -64 dBc, 0.3 dB | | | | model not built, pending |
 
-The project's own rows come from the design review and the block budgets:
+The project's own rows:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| summer_k0_weight | at most 5 % | 0.83 | 1.50 | 0.15 | met |
-| summer_lsb | at most 2 % | 0.14 | 3.10 | 10.0 | missed, pending |
-| summer_k0_settling, 0.44 T after the step | at least 98 % | 100 | 100 | 100 | met |
-| summer_pole | at most 0.06 T | 0.029 | 0.027 | 0.035 | met |
+| cm_step_overshoot | at most 10 % | no value | 6.91 | 4.12 | tt did not finish, pending |
+| cm_step_settling | at most 100 ns | no value | 48.5 | 56.5 | tt did not finish, pending |
+| summer_k0_weight | at most 5 % | 0.93 | 1.72 | 0.14 | met |
+| summer_lsb | at most 2 % | 0.88 | 1.54 | 0.68 | met |
+| summer_k0_settling | at least 98 % | 96.7 | 97.3 | 95.8 | missed, pending |
+| summer_pole | at most 0.06 T | 0.017 | 0.016 | 0.019 | met |
+| front_end_delay | at most 0.10 T | 0.167 | 0.168 | 0.180 | missed, pending |
+| qpre_gain_ratio | at most 5 % | 13.0 | 14.8 | 13.5 | missed, pending |
+| qpre_linearity | at most 0.05 LSB | 0.001 | 0.013 | 0.005 | met |
+| qpre_common_mode | at most 20 mV | 12.9 | 14.9 | 13.5 | met |
+| quantizer_thresholds | at most 0.25 LSB | 0.024 | 0.059 | 0.023 | met |
+| quantizer_thresholds_cm, 0.54 and 0.66 V | at most 0.25 LSB | 0.213 | 0.291 | 0.122 | missed at slow_cold, pending |
+| quantizer_power | at most 3.0 mW at tt | 2.94 | 2.40 | 3.52 | met |
+| comparator_offset_q0 to q6, sigma of 20 | at most 0.05 LSB | 0.17 to 0.23 | 0.17 to 0.21 | 0.19 to 0.27 | missed, pending |
 | trim_capacitance | at most 1 % | 0.012 | 0.062 | 0.056 | met |
 | trim_switch | at most 300 Ohm | 87 | 226 | 66 | met |
-| dac_headroom | at least 50 mV | 89.5 | 60.4 | 68.8 | met |
-| dac_unit_current | at most 1 % | 0.19 | 0.38 | 0.60 | met |
-| eld_delay | 0.53 to 0.59 T | 0.551 | 0.575 | 0.539 | met |
-| opamp1_gain | at least 50 dB | 70.5 | 65.9 | 66.1 | met |
-| opamp2_gain | at least 45 dB | 62.6 | 58.2 | 54.8 | met |
-| quantizer_thresholds | at most 0.25 LSB | 0.71 | 0.40 | 11.2 | missed, pending |
+| dac_headroom | at least 50 mV | 89.4 | 59.2 | 65.8 | met |
+| dac_unit_current | at most 1 % | 0.16 | 0.70 | 0.50 | met |
+| dac_unit_mismatch, mean of 20 | at most 0.08 % | 0.051 | 0.051 | 0.051 | met |
+| dac_isi, per switching unit | at most 0.1 % | 0.021 | 0.015 | 0.044 | met |
+| eld_delay | 0.53 to 0.59 T | 0.556 | 0.581 | 0.542 | met |
+| opamp1_gain | at least 50 dB | 55.0 | 53.8 | 55.1 | met |
+| opamp2_gain | at least 45 dB | 57.1 | 56.8 | 56.4 | met |
+| opamp_headroom | at least 50 mV | 121 | 72.5 | 74.3 | met |
+| opamp_out_cm | at most 20 mV | 7.7 | 17.1 | 5.8 | met |
 
-The swing rows miss at fast_hot, where the quantizer's thresholds do. The
-preamplifier's gain follows its bias rather than its resistor ratio (2.97 tt,
-3.07 slow_cold, 2.71 fast_hot), and comparator kickback pushes the outer
-thresholds out. At fast_hot the top comparator never trips inside the
-quantizer bench's ramp, and an ideal loop with those thresholds reaches
-0.47 FS in integrator 2. Three attempts at the quantizer are recorded in
-doc/failures.rst.
+The slow_cold and fast_hot figures of the Monte Carlo rows come from `make
+offset-corners` and `make dac-mismatch-corners` (doc/mismatch.rst). The
+2048-clock records give 60.1, 61.3 and 59.0 dB SNDR at tt, slow_cold and
+fast_hot (doc/records.rst). The misses at the crossing corners are in
+doc/crossings.rst, and every attempt at a missed row is in doc/failures.rst.
 
 ## Using it
 
@@ -157,10 +173,18 @@ without it.
 | the same 32 clocks with the default solver and reltol 1e-4 | 492 s |
 | the same 32 clocks with KLU and reltol 1e-4 | 167 s |
 | loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
-| one whole `.ci/run` on a clean clone, 8 cores | 16 min 5 s wall, 114 min CPU |
+| one whole `.ci/run` on a clean clone, five jobs on 8 cores (commit 14dbfd8) | 106 min 47 s wall, 408 min CPU |
+| 2048-clock record at tt (`make record`), one core shared | about 2 h 40 min |
 
 The 32-clock and loop_1mhz timings were taken on the first cells, before
 opamp1 and the DAC were reworked for noise, which added about 20 devices.
+
+The CI run at 14dbfd8 shared the machine with four single-core runs of the
+whole modulator, so its wall time is long. Its 408 CPU-minutes are twice the
+200 that CI may take. By the wall time of their single-core runs, the loop
+benches took about 140 minutes, the two integrator stability benches 79, the
+quantizer benches 78, dac_isi 47 and cm_step 43 (30 of them the time-out at
+tt). Cutting them is listed in signoff/pending.
 
 The tolerance was checked once at tt with the same netlist: reltol 1e-4 gave
 a tone error of 0.011 dB, 4.152 mW and swings of 0.261 and 0.211 FS, against
