@@ -149,7 +149,8 @@ benches and the long-record SNDR were reworked for these findings.
        number.
      - the quantizer bench covers +-5 LSB at the summing node and fails with
        a message when a comparator has no transition; the fault
-       ``tap_tied_to_refp`` must fail it.
+       ``ladder_end_segment_short`` (top tap next to refp) is caught by it
+       (faults check of the CI run).
    * - C5
      - Common-mode margins were taken with the opamp inputs held.
      - rows pm_cm_opamp1 and pm_cm_opamp2 (loop broken in common mode at both
