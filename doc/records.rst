@@ -150,3 +150,18 @@ and the mid and upper bands are within 4 dB of the ideal loop's. The noise
 now rises about 21 dB a decade over the band. A floor near -95 dB per bin
 remains below 1 MHz, about 24 dB above the ideal loop there, and was not
 traced further in this round.
+
+Start-up with the clock running
+-------------------------------
+
+``make startup-loop CORNER=tt`` starts the whole modulator from zero, with
+the supplies, references and bias ramped over 1 us and the clock running,
+for 1024 clocks with the 1 MHz tone at the input (schematic with the
+extracted DAC array, commit 03f1427). The power, averaged over windows of
+16 clocks, stays within 1 % of its final value from 0.50 us after the ramp,
+and both integrators are back inside 0.4 FS from 0.63 us after it. Over the
+last 256 clocks the tone error is 0.048 dB, the integrator peaks are 0.233
+and 0.131 FS and the power is 5.61 mW, as in loop_1mhz. The run's own
+post-processing stopped on its first saved point, which lies 0.5 ps after
+zero; the figures above are from the same post-processing, corrected for
+that, applied to the run's saved waveforms.

@@ -104,7 +104,8 @@ def startup_figures(vectors, tone, clocks, path="waveforms", ramp=1e-6, tail=256
     time = vectors["time"]
 
     delivered = sum(vectors[f"v_{pin}"] * vectors[f"i_{pin}"] for pin in PINS)
-    edges = np.arange(0, clocks + 1, window) * period
+    # ngspice's first saved point can lie a fraction of a picosecond after zero
+    edges = time[0] + np.arange(0, clocks + 1, window) * period
     per_window = np.array([average(time, delivered, a, b) for a, b in zip(edges[:-1], edges[1:])])
     final = per_window[-(tail // window):].mean()
     away = np.flatnonzero(np.abs(per_window - final) > tolerance * abs(final))

@@ -179,6 +179,14 @@ def test_startup_settling_of_power_and_swing():
     assert result["final_power_mw"] == pytest.approx(1.2, rel=1e-3)
 
 
+def test_startup_record_starting_after_zero():
+    record = 1024
+    vectors = synthetic(record=record - loop_post.SETTLE - 2)
+    vectors["time"] = vectors["time"] + 5e-13
+    result = loop_post.startup_figures(vectors, 1e6, record)
+    assert result["power_settle_us"] == 0.0
+
+
 def test_startup_needs_a_long_enough_run():
     with pytest.raises(WaveformError, match="too little"):
         loop_post.startup_figures(synthetic(), 1e6, 300)
