@@ -563,3 +563,20 @@ code-7 copy's integrator 2 sits saturated at 0.63 V differential, where the
 simulator crawls. The next step is one offset source and one offset search
 for each copy. The two rows stay pending until the bench runs so at every
 corner.
+
+DAC bias loops on the extracted array
+-------------------------------------
+
+Once the loop benches used the extracted array, stab_dac_bias gave no value:
+it read the transconductance of the sink diode MSD and of the mirror output
+MPM by their schematic names, and the extraction splits them into fingers with
+names of its own (4 and 8). The bench now finds the fingers by model and nets
+and sums them (62.8, 62.8 and 66.3 degrees at tt, slow_cold and fast_hot).
+
+Start-up record after zero
+--------------------------
+
+The first ``make startup-loop`` run simulated all 8 us, but its figures were
+refused: ngspice saved its first point 0.5 ps after zero, and the averaging
+windows began at zero, outside the record. The windows now begin at the
+record's first point, with a test on such a record.
