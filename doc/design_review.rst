@@ -179,6 +179,11 @@ benches and the long-record SNDR were reworked for these findings.
      - ``make record`` at tt, slow_cold and fast_hot, recorded in
        records.rst with the causes found (threshold errors, comparator
        memory, DAC inter-symbol interference) and the row dac_isi.
+   * - C11
+     - Whole-circuit runs missed 58 dB SNDR at 85 C with a trim code chosen
+       at 27 C and held, and missed SNDR and THD at tt under one mismatch
+       draw.
+     - the README's trim paragraph; rows sndr and thd, pending.
    * - S1
      - qpre's budget with seven comparator stages as load.
      - rows front_end_delay and quantizer_power.

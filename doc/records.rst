@@ -144,7 +144,10 @@ DAC array (``make record``, commit 125c3dd).
      - 0.237, 0.160
      - 6.13
 
-Every corner is above the 58 dB that the specification asks of the circuit.
+Every locked corner is above 58 dB on these records, which carry no
+mismatch. Under a fixed-seed mismatch draw at tt the circuit fails the SNDR
+and THD rows.
+
 Against the first circuit at tt the noise fell by 7.7 dB in the lowest band,
 and the mid and upper bands are within 4 dB of the ideal loop's. The noise
 now rises about 21 dB a decade over the band. A floor near -95 dB per bin

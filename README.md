@@ -31,6 +31,8 @@ is simulated at transistor level from its schematic, and the DAC array from
 its extracted layout. The rows judged on the Python model (SNDR, THD,
 agreement) have no model yet and are pending. Noise is a .noise estimate at
 85 C at every corner, because ngspice has no periodic noise analysis.
+The function, swing and power figures of each corner use the trim code that
+its loop run searched at that corner's own temperature.
 That run ended in SIGNOFF FAIL, because cm_step at tt did not finish within
 its 30 minutes and its rows were not yet pending. They are now, with the
 cause (doc/failures.rst, common-mode step at tt), and every other failure of
@@ -86,9 +88,10 @@ The project's own rows:
 
 The slow_cold and fast_hot figures of the Monte Carlo rows come from `make
 offset-corners` and `make dac-mismatch-corners` (doc/mismatch.rst). The
-2048-clock records give 60.1, 61.3 and 59.0 dB SNDR at tt, slow_cold and
-fast_hot (doc/records.rst). The misses at the crossing corners are in
-doc/crossings.rst, and every attempt at a missed row is in doc/failures.rst.
+2048-clock records, which carry no mismatch, give 60.1, 61.3 and 59.0 dB SNDR
+at tt, slow_cold and fast_hot (doc/records.rst). The misses at the crossing
+corners are in doc/crossings.rst, and every attempt at a missed row is in
+doc/failures.rst.
 
 ## Using it
 
@@ -127,8 +130,13 @@ Runs too long for CI are make targets, and their results are in doc/:
 | vdd, vddd, vss | supply | analog 1.2 V, digital (1.08 to 1.32 V), ground |
 
 The trim code must be chosen for the part: code 3 is nominal, and the
-time constant Rin C1 should land within 8 % of T/0.75 (10.42 ns). The loop
-benches search it with a replica of Rin against one trim bank before each run.
+time constant Rin C1 should land within 8 % of T/0.75 (10.42 ns). The code
+depends on temperature as well as on the part, because Rin (rsil) drifts with
+temperature and the MIM bank hardly does. Choose it at the operating
+temperature, and choose it again when the temperature moves. A code chosen at
+27 C and held can leave the loop below 58 dB SNDR at 85 C. The loop benches
+search the code with a replica of Rin against one trim bank before each run,
+at the corner's own temperature.
 
 ## Loop coefficients
 
