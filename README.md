@@ -26,17 +26,17 @@ integrators carry mostly quantization noise and the opamps stay linear at
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone at commit
-14dbfd8 (`signoff run signoff/sokmod.toml`, five jobs on 8 cores). Every block
+b5978f8 (`signoff run signoff/sokmod.toml`, eight jobs on 8 cores). Every block
 is simulated at transistor level from its schematic, and the DAC array from
 its extracted layout. The rows judged on the Python model (SNDR, THD,
 agreement) have no model yet and are pending. Noise is a .noise estimate at
 85 C at every corner, because ngspice has no periodic noise analysis.
 The function, swing and power figures of each corner use the trim code that
 its loop run searched at that corner's own temperature.
-That run ended in SIGNOFF FAIL, because cm_step at tt did not finish within
-its 30 minutes and its rows were not yet pending. They are now, with the
-cause (doc/failures.rst, common-mode step at tt), and every other failure of
-that run was on the pending list.
+That run ended in SIGNOFF FAIL only because the two cm_step rows, pending
+since an earlier run in which the bench did not finish at tt, passed at every
+corner. They have left the pending list, and every other failure of that run
+is on it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -60,8 +60,8 @@ The project's own rows:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| cm_step_overshoot | at most 10 % | no value | 6.91 | 4.12 | tt did not finish, pending |
-| cm_step_settling | at most 100 ns | no value | 48.5 | 56.5 | tt did not finish, pending |
+| cm_step_overshoot | at most 10 % | 5.40 | 6.91 | 4.12 | met |
+| cm_step_settling | at most 100 ns | 53.0 | 48.5 | 56.5 | met |
 | summer_k0_weight | at most 5 % | 0.93 | 1.72 | 0.14 | met |
 | summer_lsb | at most 2 % | 0.88 | 1.54 | 0.68 | met |
 | summer_k0_settling | at least 98 % | 96.7 | 97.3 | 95.8 | missed, pending |
@@ -181,18 +181,17 @@ without it.
 | the same 32 clocks with the default solver and reltol 1e-4 | 492 s |
 | the same 32 clocks with KLU and reltol 1e-4 | 167 s |
 | loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
-| one whole `.ci/run` on a clean clone, five jobs on 8 cores (commit 14dbfd8) | 106 min 47 s wall, 408 min CPU |
+| one whole `.ci/run` on a clean clone, eight jobs on 8 cores (commit b5978f8) | 28 min 10 s wall, 168 min CPU |
 | 2048-clock record at tt (`make record`), one core shared | about 2 h 40 min |
 
 The 32-clock and loop_1mhz timings were taken on the first cells, before
 opamp1 and the DAC were reworked for noise, which added about 20 devices.
 
-The CI run at 14dbfd8 shared the machine with four single-core runs of the
-whole modulator, so its wall time is long. Its 408 CPU-minutes are twice the
-200 that CI may take. By the wall time of their single-core runs, the loop
-benches took about 140 minutes, the two integrator stability benches 79, the
-quantizer benches 78, dac_isi 47 and cm_step 43 (30 of them the time-out at
-tt). Cutting them is listed in signoff/pending.
+The CI run at b5978f8 had the machine to itself. Its longest bench is
+cm_step at tt, 16 of its 30 minutes, and the six loop runs take 8 to 9
+minutes each. An earlier run at 14dbfd8 shared the machine with four
+single-core runs of the whole modulator and took 106 minutes and 408
+CPU-minutes, with cm_step at tt stopped by its 30-minute limit.
 
 The tolerance was checked once at tt with the same netlist: reltol 1e-4 gave
 a tone error of 0.011 dB, 4.152 mW and swings of 0.261 and 0.211 FS, against
