@@ -26,17 +26,15 @@ integrators carry mostly quantization noise and the opamps stay linear at
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone at commit
-b5978f8 (`signoff run signoff/sokmod.toml`, eight jobs on 8 cores). Every block
-is simulated at transistor level from its schematic, and the DAC array from
-its extracted layout. The rows judged on the Python model (SNDR, THD,
+cc684f8 (`signoff run signoff/sokmod.toml`, eight jobs on 8 cores). Every
+block is simulated at transistor level from its schematic, and the DAC array
+from its extracted layout. The rows judged on the Python model (SNDR, THD,
 agreement) have no model yet and are pending. Noise is a .noise estimate at
 85 C at every corner, because ngspice has no periodic noise analysis.
 The function, swing and power figures of each corner use the trim code that
 its loop run searched at that corner's own temperature.
-That run ended in SIGNOFF FAIL only because the two cm_step rows, pending
-since an earlier run in which the bench did not finish at tt, passed at every
-corner. They have left the pending list, and every other failure of that run
-is on it.
+That run ended in SIGNOFF OPEN: every row that it failed is on the pending
+list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -135,8 +133,7 @@ depends on temperature as well as on the part, because Rin (rsil) drifts with
 temperature and the MIM bank hardly does. Choose it at the operating
 temperature, and choose it again when the temperature moves. A code chosen at
 27 C and held can leave the loop below 58 dB SNDR at 85 C. The loop benches
-search the code with a replica of Rin against one trim bank before each run,
-at the corner's own temperature.
+search the code with a replica of Rin against one trim bank before each run.
 
 ## Loop coefficients
 
@@ -181,13 +178,13 @@ without it.
 | the same 32 clocks with the default solver and reltol 1e-4 | 492 s |
 | the same 32 clocks with KLU and reltol 1e-4 | 167 s |
 | loop_1mhz at tt: trim search, operating point, 288 clocks | 13 min 17 s (one core) |
-| one whole `.ci/run` on a clean clone, eight jobs on 8 cores (commit b5978f8) | 28 min 10 s wall, 168 min CPU |
+| one whole `.ci/run` on a clean clone, eight jobs on 8 cores (commit cc684f8) | 28 min 48 s wall, 171 min CPU |
 | 2048-clock record at tt (`make record`), one core shared | about 2 h 40 min |
 
 The 32-clock and loop_1mhz timings were taken on the first cells, before
 opamp1 and the DAC were reworked for noise, which added about 20 devices.
 
-The CI run at b5978f8 had the machine to itself. Its longest bench is
+The CI run at cc684f8 had the machine to itself. Its longest bench is
 cm_step at tt, 16 of its 30 minutes, and the six loop runs take 8 to 9
 minutes each. An earlier run at 14dbfd8 shared the machine with four
 single-core runs of the whole modulator and took 106 minutes and 408
